@@ -1,0 +1,46 @@
+# lorimp transmit core
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DESIGN := $(wildcard benches/design/*.sp)
+
+.PHONY: all deps pulse tables sizes test unit signoff design tune bpsk energy wake standby jitter clean
+
+all: pulse
+
+# python packages the scripts and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+
+# typical pulse, figures and plot
+pulse: deps
+	$(PYTHON) -m lorimp.pulse --corner $(CORNER)
+
+# device and inverter tables, then the sizes they give
+tables:
+	$(PYTHON) -m lorimp.sizing --tables
+
+sizes:
+	$(PYTHON) -m lorimp.sizing
+
+# unit tests, then every signoff configuration
+test: deps
+	$(MAKE) unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# block design benches at one corner
+design:
+	@for deck in $(DESIGN); do $(PYTHON) -m lorimp.run_deck $$deck --corner $(CORNER) || exit 1; done
+
+# one row bench at one corner
+tune bpsk energy wake standby jitter:
+	signoff sim signoff/lorimp.toml $@ --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""lorimp: impulse-radio UWB transmit core on SKY130."""

@@ -1,0 +1,86 @@
+"""Compose and run transient decks of the whole transmitter, inside or outside signoff."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from lorimp.corners import ROOT, corners, header
+
+CELLS = ["clock_receiver", "delay_cell", "impulse_former", "bpsk_modulator",
+         "output_driver", "pulse_shaper", "power_header"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, reported an error, or left out a result."""
+
+
+class Setting:
+    """Corner, supply and run folder, from signoff's environment or from arguments."""
+
+    def __init__(self, corner=None, folder=None):
+        self.signoff = "SIGNOFF_HEADER" in os.environ
+        if self.signoff:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.seed = os.environ.get("SIGNOFF_SEED", "")
+        else:
+            self.corner = corner or "tt"
+            self.vdd = float(corners()[self.corner]["vdd"])
+            self.folder = Path(folder or ROOT / "build" / "runs" / self.corner)
+            self.seed = ""
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    @property
+    def sample(self):
+        return bool(self.seed)
+
+    def preamble(self):
+        """Model header and leaf cells for a deck in this setting."""
+        if self.signoff:
+            return [f".include {os.environ['SIGNOFF_HEADER']}",
+                    f".include {os.environ['SIGNOFF_NETLIST']}"]
+        path = self.folder / "cells.spice"
+        path.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS))
+        (self.folder / "header.spice").write_text(header(self.corner))
+        return [f".include {self.folder / 'header.spice'}", f".include {path}"]
+
+
+def absolute_includes(lines):
+    """Point project-relative .include lines at the project."""
+    result = []
+    for line in lines:
+        match = re.match(r"^(\s*\.include\s+)(\S+)(.*)$", line, re.IGNORECASE)
+        if match and not Path(match.group(2)).is_absolute():
+            line = f"{match.group(1)}{ROOT / match.group(2)}{match.group(3)}"
+        result.append(line)
+    return result
+
+
+def run(setting, name, template, extra, timeout=3600):
+    """Write template plus extra lines as deck NAME in the run folder, run it, return figures."""
+    lines = (ROOT / template).read_text().splitlines()
+    deck = [lines[0], *setting.preamble(), *absolute_includes(lines[1:]), *extra, ".end"]
+    deck = [line for line in deck if line.strip().lower() != ".end"] + [".end"]
+    path = setting.folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    log = result.stdout + result.stderr
+    (setting.folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}; see {name}.log")
+    for line in log.splitlines():
+        if line.startswith("Error") or "failed!" in line or "Timestep too small" in line:
+            raise SimulationError(f"{name}: {line.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures

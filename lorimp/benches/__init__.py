@@ -1,0 +1,1 @@
+"""Bench scripts of the transmitter rows."""

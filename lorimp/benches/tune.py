@@ -1,0 +1,211 @@
+"""Tuning range, band amplitude, polarity match and spectral peak of the transmitter."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from lorimp import measure
+from lorimp.bench import Setting, SimulationError, run
+
+PERIOD = 100e-9
+FIRST_EDGE = 50e-9
+WINDOW = 4e-9
+TARGETS = (210e-12, 235e-12, 260e-12)
+TOLERANCE = 1e-12
+ROUNDS = 6
+PRESENT = 50e-3
+
+
+def edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def stimulus(settings, vdd):
+    """DATA and VCTRL sources: a warm-up, a positive and a negative pulse for each setting."""
+    data, vctrl = [(0.0, vdd)], [(0.0, settings[0])]
+    level = 1.0
+    for number, value in enumerate(settings):
+        for offset, bit in enumerate((1, 1, 0)):
+            index = 3 * number + offset
+            change = edge(index) - PERIOD / 2
+            if offset == 0 and number > 0:
+                vctrl += [(change, vctrl[-1][1]), (change + 1e-9, value)]
+            if bit != level:
+                data += [(change, data[-1][1]), (change + 100e-12, bit * vdd)]
+                level = bit
+    stop = edge(3 * len(settings) - 1) + WINDOW + 1e-9
+    points = lambda pairs: " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs)
+    return [f"Vdata datasource 0 PWL({points(data)})",
+            f"Vvctrl vctrlsource 0 PWL({points(vctrl)})"], stop
+
+
+def simulate(setting, name, settings):
+    """Run one transient over the settings and measure each pulse."""
+    sources, stop = stimulus(settings, setting.vdd)
+    trace_name = f"{name}.txt"
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "save v(out)", f"tran 1p {stop:.6g} 0 50p", f"wrdata {trace_name} v(out)", ".endc"]
+    run(setting, name, "benches/tune.sp", sources + control)
+    trace = measure.read_trace(setting.folder / trace_name)
+    time, out = trace["time"], trace["v(out)"]
+    results = []
+    for number, value in enumerate(settings):
+        pulses = {}
+        for offset, sign in ((1, 1), (2, -1)):
+            start = edge(3 * number + offset)
+            pulses[sign] = pulse_figures(time, out, start, start + WINDOW, sign)
+        valid = pulses[1] is not None and pulses[-1] is not None
+        if not valid:
+            print(f"VCTRL {value:.3f} V: no full pulse of both polarities", flush=True)
+        results.append({"vctrl": value, "positive": pulses[1], "negative": pulses[-1], "valid": valid})
+    return results
+
+
+def pulse_figures(time, out, start, stop, sign):
+    """Figures of one pulse, or None where it is missing, too small or of the wrong sign."""
+    try:
+        amplitude = measure.peak_to_peak(time, out, start, stop)
+        if amplitude < PRESENT or measure.polarity(time, out, start, stop) != sign:
+            return None
+        return {
+            "duration": measure.duration(time, out, start, stop),
+            "amplitude": amplitude,
+            "zero": zero_crossing(time, out, start, stop) - start,
+            "peak": measure.spectral_peak(time, out, start, stop),
+        }
+    except measure.TraceError:
+        return None
+
+
+def zero_crossing(time, value, start, stop):
+    """Time of the sign change between the two lobes."""
+    time, value = measure.window(time, value, start, stop)
+    top, bottom = np.argmax(value), np.argmin(value)
+    low, high = sorted((top, bottom))
+    segment = value[low:high + 1]
+    index = np.flatnonzero(np.diff(np.sign(segment)) != 0)
+    if index.size == 0:
+        raise measure.TraceError("no zero crossing between the lobes")
+    k = low + index[0]
+    return time[k] - value[k] * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+
+
+def mean_duration(point):
+    return 0.5 * (point["positive"]["duration"] + point["negative"]["duration"])
+
+
+def guess(points, failed, target):
+    """VCTRL for a target duration, interpolated between the measured settings."""
+    ordered = sorted(points, key=lambda point: point["vctrl"])
+    values = [point["vctrl"] for point in ordered]
+    durations = [mean_duration(point) for point in ordered]
+    for index in range(len(ordered) - 1):
+        low, high = durations[index], durations[index + 1]
+        if min(low, high) <= target <= max(low, high):
+            return measure.interpolate_at(durations[index:index + 2], values[index:index + 2], target)
+
+    # below the reached range, bisect towards the highest setting that gave no pulse
+    nearest = values[int(np.argmin(np.abs(np.array(durations) - target)))]
+    below = [value for value in failed if value < nearest]
+    if target < min(durations) and below and nearest - max(below) > 2e-3:
+        return 0.5 * (nearest + max(below))
+    return nearest
+
+
+def search(setting, points, failed):
+    """Settle VCTRL on each target duration, a bounded number of rounds."""
+    found = {}
+
+    def consider(point):
+        for target in TARGETS:
+            best = found.get(target)
+            if best is None or abs(mean_duration(point) - target) < abs(mean_duration(best) - target):
+                found[target] = point
+
+    for point in points:
+        consider(point)
+    for round_number in range(ROUNDS):
+        open_targets = [target for target in TARGETS
+                        if abs(mean_duration(found[target]) - target) > TOLERANCE]
+        measured_values = {round(point["vctrl"], 6) for point in points}
+        settings = sorted({round(guess(points, failed, target), 6) for target in open_targets}
+                          - measured_values - {round(value, 6) for value in failed})
+        if not settings:
+            break
+        print(f"search round {round_number + 1}: VCTRL " +
+              ", ".join(f"{value:.4f}" for value in settings), flush=True)
+        for point in simulate(setting, f"search{round_number + 1}", settings):
+            if point["valid"]:
+                points.append(point)
+                consider(point)
+            else:
+                failed.append(point["vctrl"])
+    return [found[target] for target in TARGETS]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    parser.add_argument("--settings", type=int, default=9)
+    args = parser.parse_args()
+    setting = Setting(args.corner, args.folder)
+    count = 5 if setting.sample else args.settings
+    sweep = [setting.vdd * index / (count - 1) for index in range(count)]
+    print(f"tune at {setting.corner}, {count} VCTRL settings", flush=True)
+    points = simulate(setting, "sweep", sweep)
+    failed = [point["vctrl"] for point in points if not point["valid"]]
+    invalid = len(failed)
+    points = [point for point in points if point["valid"]]
+    if len(points) < 2:
+        raise SimulationError("fewer than two VCTRL settings give a full pulse of both polarities")
+    for point in points:
+        print(f"VCTRL {point['vctrl']:.3f} V: duration {point['positive']['duration'] * 1e12:.1f} / "
+              f"{point['negative']['duration'] * 1e12:.1f} ps, peak-to-peak "
+              f"{point['positive']['amplitude'] * 1e3:.1f} / {point['negative']['amplitude'] * 1e3:.1f} mV",
+              flush=True)
+    reached = list(points)
+    band = search(setting, reached, failed)
+
+    # range over every full pulse reached, worse polarity
+    short = min(max(p["positive"]["duration"], p["negative"]["duration"]) for p in reached)
+    long = max(min(p["positive"]["duration"], p["negative"]["duration"]) for p in reached)
+    steps = np.diff([mean_duration(point) for point in points])
+
+    # band figures on the searched pulses
+    amplitude, mismatch = measure.band_figures(
+        (p["positive"]["amplitude"], p["negative"]["amplitude"]) for p in band)
+    peaks = [p[sign]["peak"] for p in band for sign in ("positive", "negative")]
+    miss = max(abs(mean_duration(p) - target) for p, target in zip(band, TARGETS))
+    skew = max(abs(p["positive"]["zero"] - p["negative"]["zero"]) for p in band)
+    width = max(abs(p["positive"]["duration"] - p["negative"]["duration"]) for p in band)
+    for p, target in zip(band, TARGETS):
+        print(f"band {target * 1e12:.0f} ps: VCTRL {p['vctrl']:.4f} V, duration "
+              f"{p['positive']['duration'] * 1e12:.1f} / {p['negative']['duration'] * 1e12:.1f} ps, "
+              f"peak {p['positive']['peak'] / 1e9:.2f} / {p['negative']['peak'] / 1e9:.2f} GHz")
+
+    figures = {
+        "duration_short_ps": short * 1e12,
+        "duration_long_ps": long * 1e12,
+        "amplitude_min_mv": amplitude * 1e3,
+        "polarity_mismatch_pct": mismatch,
+        "peak_min_ghz": min(peaks) / 1e9,
+        "peak_max_ghz": max(peaks) / 1e9,
+        "band_miss_ps": miss * 1e12,
+        "step_max_ps": float(np.max(np.abs(steps))) * 1e12,
+        "skew_ps": skew * 1e12,
+        "width_difference_ps": width * 1e12,
+        "settings_without_pulse": float(invalid),
+    }
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, measure.TraceError, ValueError) as error:
+        print(f"tune failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,155 @@
+"""Pulse measurements: duration, amplitude, polarity and spectral peak."""
+
+from pathlib import Path
+
+import numpy as np
+
+THRESHOLD = 0.1
+
+
+class TraceError(ValueError):
+    """A trace is missing, garbled, truncated or holds no pulse."""
+
+
+def read_trace(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise TraceError(f"{path}: no such trace")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise TraceError(f"{path}: too few lines")
+    names = lines[0]
+    try:
+        data = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError as error:
+        raise TraceError(f"{path}: unparsed value ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise TraceError(f"{path}: rows do not match the {len(names)} named columns")
+    if not np.all(np.isfinite(data)):
+        raise TraceError(f"{path}: holds a value that is not finite")
+    trace = {name: data[:, index] for index, name in enumerate(names)}
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise TraceError(f"{path}: time does not rise")
+    trace["time"] = time
+    return trace
+
+
+def window(time, value, start, stop):
+    """Cut one pulse window out of a trace that must cover it."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise TraceError("time and value differ in length or are empty")
+    if stop <= start:
+        raise TraceError("window stops before it starts")
+    if time[0] > start or time[-1] < stop:
+        raise TraceError(f"trace covers {time[0]:.4g} to {time[-1]:.4g} s, not the window "
+                         f"{start:.4g} to {stop:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise TraceError("too few samples in the window")
+    return time[inside], value[inside]
+
+
+def _crossing(time, value, index, level):
+    """Time where |value| passes level between samples index and index + 1."""
+    first, second = abs(value[index]), abs(value[index + 1])
+    if second == first:
+        return time[index]
+    share = (level - first) / (second - first)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def duration(time, value, start, stop, floor=1e-3):
+    """Span between the outer crossings of 10% of the peak magnitude, in seconds."""
+    time, value = window(time, value, start, stop)
+    magnitude = np.abs(value)
+    peak = magnitude.max()
+    if peak < floor:
+        raise TraceError(f"no pulse in the window (peak {peak:.3g} V)")
+    level = THRESHOLD * peak
+    above = np.flatnonzero(magnitude >= level)
+    first, last = above[0], above[-1]
+    if first == 0 or last == magnitude.size - 1:
+        raise TraceError("the pulse is cut by its window")
+    leading = _crossing(time, value, first - 1, level)
+    trailing = _crossing(time, value, last, level)
+    return trailing - leading
+
+
+def peak_to_peak(time, value, start, stop, floor=1e-3):
+    """Peak-to-peak amplitude of the pulse in the window, in volts."""
+    time, value = window(time, value, start, stop)
+    span = value.max() - value.min()
+    if span < floor:
+        raise TraceError(f"no pulse in the window ({span:.3g} V peak to peak)")
+    return span
+
+
+def polarity(time, value, start, stop, floor=1e-3):
+    """Sign of the first lobe: +1 when the pulse first passes 10% of its peak going up."""
+    time, value = window(time, value, start, stop)
+    magnitude = np.abs(value)
+    peak = magnitude.max()
+    if peak < floor:
+        raise TraceError(f"no pulse in the window (peak {peak:.3g} V)")
+    first = np.flatnonzero(magnitude >= THRESHOLD * peak)[0]
+    return 1 if value[first] > 0 else -1
+
+
+def spectral_peak(time, value, start, stop, low=0.5e9, high=10e9, step=10e6):
+    """Frequency of the largest spectral magnitude of the pulse, in hertz."""
+    time, value = window(time, value, start, stop)
+    grid = np.arange(time[0], time[-1], 0.5e-12)
+    samples = np.interp(grid, time, value)
+    frequency = np.arange(low, high + step / 2, step)
+    spectrum = np.abs(np.exp(-2j * np.pi * np.outer(frequency, grid)) @ samples)
+    if not np.any(spectrum > 0):
+        raise TraceError("no pulse in the window")
+    return frequency[np.argmax(spectrum)]
+
+
+def mismatch_pct(first, second):
+    """Difference of two peak-to-peak amplitudes over their mean, in percent."""
+    if first <= 0 or second <= 0:
+        raise ValueError("amplitudes must be positive")
+    return 100.0 * abs(first - second) / (0.5 * (first + second))
+
+
+def interpolate_at(durations, values, target):
+    """Value at a target duration, linear between the two settings that bracket it."""
+    durations = np.asarray(durations, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if durations.size != values.size or durations.size < 2:
+        raise ValueError("need at least two settings of equal length")
+    for index in range(durations.size - 1):
+        low, high = durations[index], durations[index + 1]
+        if min(low, high) <= target <= max(low, high):
+            if high == low:
+                return float(values[index])
+            share = (target - low) / (high - low)
+            return float(values[index] + share * (values[index + 1] - values[index]))
+    raise ValueError(f"no two settings bracket {target}")
+
+
+def worst(values, larger_is_worse=True):
+    """The worse of a set of figures."""
+    values = list(values)
+    if not values:
+        raise ValueError("no figures")
+    return max(values) if larger_is_worse else min(values)
+
+
+def band_figures(pulses):
+    """Least amplitude and largest polarity mismatch over the band's pulses.
+
+    Each pulse is a pair of peak-to-peak amplitudes (positive-first, negative-first).
+    """
+    pulses = list(pulses)
+    if not pulses:
+        raise ValueError("no pulses in the band")
+    amplitude = worst((min(pair) for pair in pulses), larger_is_worse=False)
+    mismatch = worst(mismatch_pct(*pair) for pair in pulses)
+    return amplitude, mismatch

@@ -1,0 +1,25 @@
+* lorimp delay cell
+.subckt delay_cell IN OUT CTRL VDDV VSS
+
+* pull-up drives the tuned rising edge; 3 um keeps the IN edge near 35 ps
+XMP1 OUT IN VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* weak pull-down, only has to reset OUT and S between pulses
+XMN1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The switch is a native device so that it conducts from VCTRL = 0. A 1.8 V
+* switch leaves the lowest 0.5 V of VCTRL dead and steepens the rest beyond
+* 10 ps per 100 mV. At 1.5 um it charges only part of the capacitor within
+* the edge, which keeps W linear in VCTRL.
+XMS OUT CTRL S VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* load capacitor, inverted while S stays below VDDV - Vt
+* sized for W of 129 ps at VCTRL = VDD at ff_hot
+XMC S VDDV S VSS sky130_fd_pr__nfet_01v8 w=3.6 l=3.6 ad=1.044 as=1.044 pd=7.78 ps=7.78
+
+* 1.8 pF on CTRL keeps the switch kickback near 2.5 mV
+XCD CTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wiring
+CwOUT OUT VSS 2f
+CwS S VSS 2f
+.ends
