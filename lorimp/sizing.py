@@ -121,10 +121,85 @@ def read(name):
     return [dict(zip(columns, line.split(","))) for line in lines[1:]]
 
 
-if __name__ == "__main__":
+def value(rows, column, **match):
+    for row in rows:
+        if all(str(row[key]) == str(wanted) for key, wanted in match.items()):
+            return float(row[column])
+    raise SystemExit(f"no table row for {match}")
+
+
+def equal_edge_ratio(rows):
+    """p/n ratio where rise and fall cross, linear between table points."""
+    ratios = [float(row["p_n_ratio"]) for row in rows]
+    gaps = [float(row["rise_ps"]) - float(row["fall_ps"]) for row in rows]
+    for index in range(len(rows) - 1):
+        if gaps[index] >= 0 >= gaps[index + 1]:
+            share = gaps[index] / (gaps[index] - gaps[index + 1])
+            return ratios[index] + share * (ratios[index + 1] - ratios[index])
+    raise SystemExit("rise and fall never cross in the inverter table")
+
+
+def sizes():
+    """Sizes that the subcircuits use, from the tables and the block budgets."""
+    typical, slow, fast = read("device_tt"), read("device_ss_cold"), read("device_ff_hot")
+    vdd = corners()["tt"]["vdd"]
+    rows = []
+
+    # inverters: equal rise and fall
+    ratio = equal_edge_ratio(read("inverter"))
+    rows.append(("inverters", "p/n ratio", f"{round(ratio * 2) / 2:g}",
+                 f"rise equals fall at {ratio:.2f} into a fan-out of four"))
+
+    # driver last stage: 25 ps edge into the shaper cap, drain and wiring
+    load = 0.10e-12 + 0.07e-12 + 0.01e-12
+    current = load * 0.8 * vdd / 25e-12
+    idsat_n = value(typical, "idsat_ua_per_um", kind="nfet", l_um="0.15") * 1e-6
+    idsat_p = value(typical, "idsat_ua_per_um", kind="pfet", l_um="0.15") * 1e-6
+    width_n = 4 * round(current / idsat_n / 4)
+    rows.append(("output_driver", "last stage n", f"{width_n} um",
+                 f"{current * 1e3:.1f} mA for a 25 ps edge into {load * 1e15:.0f} fF"))
+    rows.append(("output_driver", "last stage p", f"{4 * round(width_n * idsat_n / idsat_p / 4)} um",
+                 f"equal saturation current, p/n {idsat_n / idsat_p:.2f}"))
+
+    # header: leakage picks the length, on-resistance the width
+    limit = 0.06e-6
+    for length in ("0.15", "0.18", "0.25"):
+        leakage = value(fast, "ioff_pa_per_um", kind="pfet", l_um=length) * 1e-12
+        if leakage * 190 < limit:
+            break
+    rail = 20e-12
+    settle = 6e-9
+    resistance = settle / (np.log(100) * rail)
+    ron = value(slow, "ron_ohm_um", kind="pfet", l_um=length)
+    width = 10 * int(np.ceil(ron / resistance / 10))
+    rows.append(("power_header", "switch length", f"{length} um",
+                 f"190 um leak {leakage * 190 * 1e9:.1f} nA at ff_hot, under {limit * 1e9:.0f} nA"))
+    rows.append(("power_header", "driver rail switch", f"{width} um",
+                 f"{resistance:.0f} ohm settles {rail * 1e12:.0f} pF to 1% in {settle * 1e9:.0f} ns at ss_cold"))
+    charge = 1e-12
+    units = int(np.ceil(charge / (0.03 * vdd) / 1.8e-12))
+    rows.append(("power_header", "driver rail decoupling", f"{units} x 30 um square",
+                 f"{charge * 1e12:.0f} pC pulse droops under 3%"))
+
+    # delay cell switch: where a 1.8 V nfet starts to conduct
+    table = read("gm_id")
+    onset = next(row for row in table if float(row["id_ua_per_um"]) >= 1.0)
+    rows.append(("delay_cell", "switch device", "nfet_03v3_nvt",
+                 f"a 1.8 V nfet passes 1 uA/um only from {float(onset['vgs_v']):.2f} V "
+                 f"(gm/ID {float(onset['gm_id_per_v']):.0f} /V there), so VCTRL below it would be dead"))
+    return rows
+
+
+def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", action="store_true", help="build the tables before sizing")
     arguments = parser.parse_args()
     if arguments.tables:
         build()
-    sys.exit(0)
+    for block, item, size, reason in sizes():
+        print(f"{block:15s} {item:28s} {size:22s} {reason}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,8 +8,9 @@ XMNB2 PF PI VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 XMPB2 PF PI VDDV VDDV sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * splitter, inverter for the N branch
-* Weak n and strong p narrow the low pulse on PB, so both branches leave with one width.
-XMNS PB PF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Weak n and strong p narrow the low pulse on PB, so both branches leave with one
+* width. The 3.4 um n was tuned on the tune bench at tt.
+XMNS PB PF VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMPS PB PF VDDV VDDV sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * splitter, always-on gate for the P branch

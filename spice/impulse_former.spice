@@ -1,4 +1,4 @@
-* lorimp impulse former
+* impulse former
 .subckt impulse_former AT AR P VDDV VSS
 
 * tunable path inverter

@@ -1,4 +1,4 @@
-* Power header
+* power header
 .subckt power_header VDD EN VDDV VDDP VDDN VSS
 
 * Enable inverter
@@ -12,7 +12,7 @@ CwGATE GATE VSS 5f
 * Each rail has its own switch from the stiff VDD, so a driver pulse only droops
 * its own branch. Use l=0.18 because at l=0.15 the ff_hot off current is
 * 44 nA/um against 0.14 nA/um here.
-* 80 um in eight fingers for 1% settling of 20 pF within about 10 ns at ss_cold
+* 80 um in eight fingers for 1% settling of 20 pF within about 10 ns at ss_cold (sizing.py)
 XHVDDP1 VDDP GATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XHVDDP2 VDDP GATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XHVDDP3 VDDP GATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -36,7 +36,7 @@ XHVDDV2 VDDV GATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=2
 XHVDDV3 VDDV GATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Decoupling
-* 20 pF holds a 1 pC driver pulse to 2.8% droop at 1.8 V
+* 20 pF holds a 1 pC driver pulse to 2.8% droop at 1.8 V (sizing.py)
 XCVDDP1 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVDDP2 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVDDP3 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,10 +1,10 @@
-* Pulse shaper
-
+* pulse shaper
 .subckt pulse_shaper DRVP DRVN OUT VSS
 
-* coupling caps, about 0.25 pF each and equal so both polarities see the same load
-XCP DRVP OUT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCN DRVN OUT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* coupling caps, about 0.13 pF each and equal so both polarities see one load
+* 8 um square trades amplitude for the overlap of the two lobes at 260 ps
+XCP DRVP OUT sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCN DRVN OUT sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * shunt inductor
 * The inductor is not a kit device, so it is modelled as 33 nH with 82.9 ohm in series (Q = 10 at 4 GHz).

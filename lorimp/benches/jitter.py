@@ -34,8 +34,9 @@ PATHS = {
 def stage_jitter(setting, name, vctrl):
     """Output noise over slew rate of one block, in seconds."""
     # ngspice has no periodic noise analysis, so bias the block with its output at half
-    # supply, integrate the output noise from 1 MHz to 100 GHz and divide by the slew of the
-    # rising output edge between 40% and 60% of the supply
+    # supply (a coarse, then a fine DC sweep), integrate the output noise from 1 MHz to
+    # 100 GHz and divide by the slew of the rising output edge between 40% and 60%
+    # of the supply
 
     instance, loads, output = STAGES[name]
     vdd = setting.vdd
@@ -43,17 +44,20 @@ def stage_jitter(setting, name, vctrl):
     lines = [f"VDD vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl}",
              f"Vin in 0 dc 0 ac 1 pulse(0 {vdd} 1n {edge} {edge} 2n 5n)", instance, *loads,
              ".control", "set num_threads=1",
-             f"dc Vin 0 {vdd} 0.5m",
+             f"dc Vin 0 {vdd} 10m",
+             f"meas dc coarse when v({output})={vdd / 2} cross=1",
+             "let low = coarse - 0.01",
+             "let high = coarse + 0.01",
+             "dc Vin $&low $&high 0.2m",
              f"meas dc trip when v({output})={vdd / 2} cross=1",
              "alter Vin dc = $&trip",
              f"noise v({output}) Vin dec 20 1meg 100g",
-             "setplot noise2",
              "let noise_mv = onoise_total * 1e3",
              "print noise_mv",
              "tran 0.5p 5n 0 5p",
-             f"meas tran low when v({output})={0.4 * vdd} rise=1",
-             f"meas tran high when v({output})={0.6 * vdd} rise=1",
-             f"let slew_mv_per_ps = {0.2 * vdd * 1e3} / ((high - low) * 1e12)",
+             f"meas tran early when v({output})={0.4 * vdd} rise=1",
+             f"meas tran late when v({output})={0.6 * vdd} rise=1",
+             f"let slew_mv_per_ps = {0.2 * vdd * 1e3} / ((late - early) * 1e12)",
              "print slew_mv_per_ps", ".endc"]
     figures = bench.run(setting, f"jitter_{name}", "benches/jitter.sp", lines)
     for key in ("noise_mv", "slew_mv_per_ps"):
