@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, against the specification alone, and the faults found were fixed in the plan. A second reading of the plan added cases S1 to S3. The table keeps each failing case, its severity, the fix and the bench or run that covers it. A cover marked *not built yet* stands in ``signoff/pending``.
+The plan was reviewed before design work started, against the specification alone, and the faults found were fixed in the plan. A second reading of the plan added cases S1 to S3, and the first circuit added S4. The table keeps each failing case, its severity, the fix and the bench or run that covers it. A cover marked *not built yet* stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before design work started, against the specification alon
    * - R3
      - Budgets assumed about 12% corner spread, where the kit's gates are 1.7 to 2.1 times slower at ss and 0.72 to 0.78 times at ff. The duration limits then fail at both ends.
      - high
-     - Budgets taken from the kit's corner factors. Since S1 the slew-limited driver makes the lobe width follow W, so duration is set by W and the corner spread of the edges matters much less.
+     - Budgets taken from the kit's corner factors, with driver edges near 25 ps at tt. The shortest pulse that crosses the steering path doubles at ss (case S4), so the short end is still missed at ss and stands in the pending list.
      - Rows duration_short and duration_long at five corners, ``benches/design/impulse_former.sp`` and ``benches/design/output_driver.sp``.
    * - R4
      - One shared decoupling capacitor droops about 6% during a driver pulse. The idle N driver rests on that rail and couples the droop to OUT for one polarity only, a systematic amplitude mismatch.
@@ -65,8 +65,8 @@ The plan was reviewed before design work started, against the specification alon
    * - S1
      - With a fast driver, OUT is two narrow lobes W apart. At 260 ps and a 35 ps edge the spectrum peaks near 2.5 GHz, below the band, while duration, amplitude and polarity all pass. A model that fits a monocycle to the duration hides this.
      - high
-     - The driver's last stage is slew-limited, so for W below its full-swing time DRV is a triangle and the two lobes are each about W wide and overlap. Lobe width then follows W, duration is about 2W + 50 ps and the spectral peak stays near 0.85 over the duration.
-     - Rows spectral_peak_low and spectral_peak_high (spectral peak of the 210, 235 and 260 ps pulses, both polarities, every corner).
+     - Not fixed yet. A slew-limited last stage would make the lobe width follow W, but it needs pulses of 55 to 80 ps that the steering path cannot carry (case S4). The shaper cap and the W range put the band just above the propagation limit, where the lobes partly overlap. At tt the peak is 4.1 GHz at 210 ps and 3.0 GHz at 260 ps.
+     - Rows spectral_peak_low and spectral_peak_high (spectral peak of the 210, 235 and 260 ps pulses, both polarities, every corner). spectral_peak_low is pending.
    * - S2
      - At ss a VCTRL step can move the duration by more than the 50 ps band, so no simulated pulse lies in 210 to 260 ps while duration_short and duration_long pass and the band figures come from pulses outside the band.
      - high
@@ -77,3 +77,8 @@ The plan was reviewed before design work started, against the specification alon
      - high
      - The model takes each branch's amplitude and both edge times from block runs that include the fixed-seed mismatch samples, builds the two polarities separately and reports the worst margin.
      - Row spectral_lines (*not built yet*). The rule is in the pending entry of the model bench.
+   * - S4
+     - The impulse travels as a pulse through the buffer, the pass-gate multiplexer and the driver. At tt a pulse under about 140 ps at P dies on the way, and the limit doubles at ss. With W at 28 ps for VCTRL = 0, VCTRL below 1.35 V gave no output at all at tt.
+     - high
+     - The delay stage on the tunable path is three inverters, so W starts near 120 ps at tt. The band sits just above the limit at tt and ff. At ss the shortest full pulse is about 290 ps, so the short end, the band search and the band figures miss there. Forming the pulse after the steering, from edges that cannot die, is the way out and changes the architecture.
+     - Tune bench (``settings_without_pulse``, ``band_miss_ps``), rows duration_short and band_reach.

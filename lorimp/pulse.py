@@ -33,7 +33,7 @@ def plot(folder, settings, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vctrl", type=float, default=0.9)
+    parser.add_argument("--vctrl", type=float, default=0.52)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", default=str(ROOT / "doc" / "monocycle.png"))
     args = parser.parse_args()

@@ -1,38 +1,32 @@
-Output driver pair into the pulse shaper
+output driver bench
+.include spice/bpsk_modulator.spice
 .include spice/output_driver.spice
 .include spice/pulse_shaper.spice
 
-* Pulse schedule. At tt the source widths give 50% widths of 80 and 106 ps at the driver inputs.
-.param wp80=89.6p wn80=83.3p wp106=111p wn106=106.7p edge=20p
-.param tp80=2n tn80=6n tp106=10n tn106=14n tlong=18n wlong=3n
+* Pulse schedule, as widths of the source pulse that becomes P
+.param wp140=140p wn140=140p wp180=180p wn180=180p edge=20p
+.param tp140=2n tn140=6n tp180=10n tn180=14n tlong=18n wlong=3n
 
 * supplies
 VDDV vddv 0 {vdd}
 VDDP vddp 0 {vdd}
 VDDN vddn 0 {vdd}
 
-* P branch stand-in input, rests low
-VSP srcp 0 PWL(0 0 {tp80} 0 {tp80+edge} {vdd} {tp80+wp80} {vdd} {tp80+wp80+edge} 0
-+ {tp106} 0 {tp106+edge} {vdd} {tp106+wp106} {vdd} {tp106+wp106+edge} 0
+* P from a source through two kit inverters, as the former's NOR would drive it
+VSP srcp 0 PWL(0 0 {tp140} 0 {tp140+edge} {vdd} {tp140+wp140} {vdd} {tp140+wp140+edge} 0
++ {tn140} 0 {tn140+edge} {vdd} {tn140+wn140} {vdd} {tn140+wn140+edge} 0
++ {tp180} 0 {tp180+edge} {vdd} {tp180+wp180} {vdd} {tp180+wp180+edge} 0
++ {tn180} 0 {tn180+edge} {vdd} {tn180+wn180} {vdd} {tn180+wn180+edge} 0
 + {tlong} 0 {tlong+edge} {vdd} {tlong+wlong} {vdd} {tlong+wlong+edge} 0)
 RSP srcp ap 50
 XPN1 bp ap 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPP1 bp ap vddv vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPN2 cp bp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPP2 cp bp vddv vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPN3 cp vddv inp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPP3 cp 0 inp vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPP1 bp ap vddv vddv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPN2 p bp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPP2 p bp vddv vddv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* N branch stand-in input, rests high
-VSN srcn 0 PWL(0 {vdd} {tn80} {vdd} {tn80+edge} 0 {tn80+wn80} 0 {tn80+wn80+edge} {vdd}
-+ {tn106} {vdd} {tn106+edge} 0 {tn106+wn106} 0 {tn106+wn106+edge} {vdd})
-RSN srcn an 50
-XNN1 bn an 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNP1 bn an vddv vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNN2 cn bn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNP2 cn bn vddv vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNN3 cn vddv inn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNP3 cn 0 inn vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* data: 1 for the P pulses and the long one, 0 for the N pulses
+VDATA data 0 PWL(0 {vdd} 4n {vdd} 4.1n 0 8n 0 8.1n {vdd} 12n {vdd} 12.1n 0 16n 0 16.1n {vdd})
+XMOD p data vddv inp inn vddv 0 bpsk_modulator
 
 * drivers, shaper and antenna load
 XDP inp drvp vddp 0 output_driver
@@ -56,15 +50,15 @@ let v50 = 0.5*vsup
 let v90 = 0.9*vsup
 
 * input widths at the drivers
-meas tran w_p80 trig v(inp) val=$&v50 rise=1 td=1.9n targ v(inp) val=$&v50 fall=1 td=1.9n
-meas tran w_n80 trig v(inn) val=$&v50 fall=1 td=5.9n targ v(inn) val=$&v50 rise=1 td=5.9n
-meas tran w_p106 trig v(inp) val=$&v50 rise=1 td=9.9n targ v(inp) val=$&v50 fall=1 td=9.9n
-meas tran w_n106 trig v(inn) val=$&v50 fall=1 td=13.9n targ v(inn) val=$&v50 rise=1 td=13.9n
-let win_p80_ps = w_p80*1e12
-let win_n80_ps = w_n80*1e12
-let win_p106_ps = w_p106*1e12
-let win_n106_ps = w_n106*1e12
-print win_p80_ps win_n80_ps win_p106_ps win_n106_ps
+meas tran w_p140 trig v(inp) val=$&v50 rise=1 td=1.9n targ v(inp) val=$&v50 fall=1 td=1.9n
+meas tran w_n140 trig v(inn) val=$&v50 fall=1 td=5.9n targ v(inn) val=$&v50 rise=1 td=5.9n
+meas tran w_p180 trig v(inp) val=$&v50 rise=1 td=9.9n targ v(inp) val=$&v50 fall=1 td=9.9n
+meas tran w_n180 trig v(inn) val=$&v50 fall=1 td=13.9n targ v(inn) val=$&v50 rise=1 td=13.9n
+let win_p140_ps = w_p140*1e12
+let win_n140_ps = w_n140*1e12
+let win_p180_ps = w_p180*1e12
+let win_n180_ps = w_n180*1e12
+print win_p140_ps win_n140_ps win_p180_ps win_n180_ps
 
 * driver edges on the long pulse
 meas tran t_rise trig v(drvp) val=$&v10 rise=1 td=17.9n targ v(drvp) val=$&v90 rise=1 td=17.9n
@@ -85,7 +79,7 @@ let starts[2] = 9.9e-9
 let starts[3] = 13.9e-9
 let mag = abs(v(out))
 let k = 0
-foreach tag p80 n80 p106 n106
+foreach tag p140 n140 p180 n180
   let t0 = starts[k]
   let t1 = t0 + 1.8e-9
   meas tran hi_{$tag} max v(out) from=$&t0 to=$&t1
@@ -106,11 +100,11 @@ foreach tag p80 n80 p106 n106
   end
   let k = k + 1
 end
-let pp_mismatch_80_pct = 200*abs(pp_p80_mv - pp_n80_mv)/(pp_p80_mv + pp_n80_mv)
-let pp_mismatch_106_pct = 200*abs(pp_p106_mv - pp_n106_mv)/(pp_p106_mv + pp_n106_mv)
-print pp_mismatch_80_pct pp_mismatch_106_pct
+let pp_mismatch_140_pct = 200*abs(pp_p140_mv - pp_n140_mv)/(pp_p140_mv + pp_n140_mv)
+let pp_mismatch_180_pct = 200*abs(pp_p180_mv - pp_n180_mv)/(pp_p180_mv + pp_n180_mv)
+print pp_mismatch_140_pct pp_mismatch_180_pct
 
-* supply energy of both driver branches for the 106 ps P pulse
+* supply energy of both driver branches for the 180 ps P pulse
 meas tran q_p integ i(VDDP) from=9.9n to=13.5n
 meas tran q_n integ i(VDDN) from=9.9n to=13.5n
 let energy_pj = -(q_p + q_n)*vsup*1e12

@@ -1,9 +1,9 @@
-Pulse shaper third lobe at the longest pulse
+pulse shaper bench
 .include spice/output_driver.spice
 .include spice/pulse_shaper.spice
 
-* Pulse schedule. At tt the source widths give a 50% width of about 200 ps at the driver inputs.
-.param wp200=205.4p wn200=201p edge=20p
+* Pulse schedule. At tt the source widths give a 50% width of about 200 ps at both driver inputs.
+.param wp200=280p wn200=230p edge=20p
 .param tp=2n tn=7n
 
 * supplies
