@@ -62,17 +62,21 @@ def _crossing(time, value, index, level):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def duration(time, value, start, stop, floor=1e-3):
-    """Span between the outer crossings of 10% of the peak magnitude, in seconds."""
+def _above_threshold(time, value, start, stop, floor):
+    """Window, its samples, and the indices at or above 10% of the peak magnitude."""
     time, value = window(time, value, start, stop)
     magnitude = np.abs(value)
     peak = magnitude.max()
     if peak < floor:
         raise TraceError(f"no pulse in the window (peak {peak:.3g} V)")
-    level = THRESHOLD * peak
-    above = np.flatnonzero(magnitude >= level)
+    return time, value, np.flatnonzero(magnitude >= THRESHOLD * peak), THRESHOLD * peak
+
+
+def duration(time, value, start, stop, floor=1e-3):
+    """Span between the outer crossings of 10% of the peak magnitude, in seconds."""
+    time, value, above, level = _above_threshold(time, value, start, stop, floor)
     first, last = above[0], above[-1]
-    if first == 0 or last == magnitude.size - 1:
+    if first == 0 or last == value.size - 1:
         raise TraceError("the pulse is cut by its window")
     leading = _crossing(time, value, first - 1, level)
     trailing = _crossing(time, value, last, level)
@@ -90,13 +94,8 @@ def peak_to_peak(time, value, start, stop, floor=1e-3):
 
 def polarity(time, value, start, stop, floor=1e-3):
     """Sign of the first lobe: +1 when the pulse first passes 10% of its peak going up."""
-    time, value = window(time, value, start, stop)
-    magnitude = np.abs(value)
-    peak = magnitude.max()
-    if peak < floor:
-        raise TraceError(f"no pulse in the window (peak {peak:.3g} V)")
-    first = np.flatnonzero(magnitude >= THRESHOLD * peak)[0]
-    return 1 if value[first] > 0 else -1
+    _, value, above, _ = _above_threshold(time, value, start, stop, floor)
+    return 1 if value[above[0]] > 0 else -1
 
 
 def spectral_peak(time, value, start, stop, low=0.5e9, high=10e9, step=10e6):

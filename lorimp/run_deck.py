@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from lorimp.bench import absolute_includes
 from lorimp.corners import ROOT, header
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -15,12 +16,7 @@ def prepare(deck, corner, folder, mismatch=False, seed=1):
     """Write the deck into folder with the corner header and absolute includes."""
     folder.mkdir(parents=True, exist_ok=True)
     lines = Path(deck).read_text().splitlines()
-    out = [lines[0], header(corner, mismatch, seed)]
-    for line in lines[1:]:
-        match = re.match(r"^(\s*\.include\s+)(\S+)(.*)$", line, re.IGNORECASE)
-        if match and not Path(match.group(2)).is_absolute():
-            line = f"{match.group(1)}{ROOT / match.group(2)}{match.group(3)}"
-        out.append(line)
+    out = [lines[0], header(corner, mismatch, seed), *absolute_includes(lines[1:])]
     path = folder / "run.sp"
     path.write_text("\n".join(out) + "\n")
     return path
