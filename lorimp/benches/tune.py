@@ -35,9 +35,11 @@ def stimulus(settings, vdd):
                 data += [(change, data[-1][1]), (change + 100e-12, bit * vdd)]
                 level = bit
     stop = edge(3 * len(settings) - 1) + WINDOW + 1e-9
-    points = lambda pairs: " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs)
-    return [f"Vdata datasource 0 PWL({points(data)})",
-            f"Vvctrl vctrlsource 0 PWL({points(vctrl)})"], stop
+    return [f"Vdata datasource 0 PWL({pwl(data)})", f"Vvctrl vctrlsource 0 PWL({pwl(vctrl)})"], stop
+
+
+def pwl(pairs):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs)
 
 
 def simulate(setting, name, settings):
@@ -64,6 +66,8 @@ def simulate(setting, name, settings):
 
 def pulse_figures(time, out, start, stop, sign):
     """Figures of one pulse, or None where it is missing, too small or of the wrong sign."""
+    # a trace that stops short of the window is a failed run, not a missing pulse
+    measure.window(time, out, start, stop)
     try:
         amplitude = measure.peak_to_peak(time, out, start, stop)
         if amplitude < PRESENT or measure.polarity(time, out, start, stop) != sign:
