@@ -13,7 +13,7 @@ Narrow pulses die in the steering path
 
 A slew-limited last stage needs W of 55 to 80 ps at its input for 210 to 260 ps at OUT, because the return edge leaves a tail of about 100 ps. A 10-stage driver with a taper of 1.45 and a modulator with 1 um pass gates lost every pulse under 90 ps at tt (``benches/design/output_driver.sp``). The pass gates' on-resistance with the diffusion and gate load behind them gave 60 to 80 ps edges, and a pulse shorter than about one and a half edges never reaches the next stage's trip point. SKY130 inverters at a fan-out of four have 85 ps edges at tt (``make tables``), so the limit cannot be moved far by sizing.
 
-The path was made short and strong instead: a two-inverter buffer at the modulator input (3 um, then 8 um n), 10 um and 6 um n pass gates and a two-stage driver ending in 20 um n and 52 um p (about 25 ps edges). The slew-limited driver was dropped. Pulses under about 140 ps at P still die at tt, so the impulse former's delay stage was made three inverters long, which puts W near 120 ps at VCTRL = 0. The 210 to 260 ps band then sits just above the propagation limit, where the driver output is partly a runt and the lobes partly overlap. The tune bench at tt gives a spectral peak of 4.1 GHz at 210 ps and 3.0 GHz at 260 ps, so spectral_peak_low is still missed there. At ss the propagation limit doubles, and the shortest full pulse is about 290 ps.
+The path was made short and strong instead: a two-inverter buffer at the modulator input (3 um, then 8 um n), 10 um and 6 um n pass gates and a two-stage driver ending in 20 um n and 52 um p (about 25 ps edges). The slew-limited driver was dropped. Pulses under about 140 ps at P still die at tt, so the impulse former's delay stage was made three inverters long, which puts W near 120 ps at VCTRL = 0. The 210 to 260 ps band then sits just above the propagation limit, where the driver output is partly a runt and the lobes partly overlap. The tune bench at tt gives a spectral peak of 4.1 GHz at 210 ps and 3.0 GHz at 260 ps, so spectral_peak_low is still missed there. At ss the propagation limit roughly doubles, and the shortest full pulse is 347 ps at ss_cold and 264 ps at ss_hot (``signoff run``).
 
 The branches left the modulator with different widths
 ------------------------------------------------------

@@ -14,7 +14,7 @@ XMPR X AR VDDV VDDV sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 p
 XMNR X AR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * delay stage, three inverters so that it still inverts
-* Two extra stages set W near 120 ps at VCTRL = 0 at tt, the shortest pulse
+* Two extra stages set W near 120 ps at VCTRL = 0 at tt, close to the shortest pulse
 * that still crosses the steering path.
 XMPD1 D1 BT VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMND1 D1 BT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -41,7 +41,7 @@ The last two rows of the project's own (spectral peak and band search) guard the
 
 ![Monocycle at tt](doc/monocycle.png)
 
-The circuit meets its rows at tt and ff but not at ss, where a pulse must be about twice as long to cross the steering path. `doc/design_review.rst` (case S4) and `doc/design_notes.rst` explain why and what the way out is. Every row that is not met at every corner stands in `signoff/pending` with its best figure and reason.
+At tt and ff the circuit meets every transistor row but the lowest spectral peak, and at tt the polarity match with mismatch. At ss it misses the tuning rows, because a pulse must be about twice as long there to cross the steering path. `doc/design_review.rst` (case S4) and `doc/design_notes.rst` explain why and what the way out is. Every row that is not met at every corner stands in `signoff/pending` with its best figure and reason.
 
 ## Set-up and use
 
@@ -64,7 +64,7 @@ make test      # installs the Python packages, runs the unit tests, then signoff
 | CLK | input | pulse clock, 10 MHz nominal, one pulse per rising edge |
 | EN | input | high turns the header on and opens the steering; change it at least 5 ns away from a rising CLK edge and raise it at least 20 ns before the first pulse edge |
 | DATA | input | 1 gives a positive-first monocycle; change it near the falling CLK edge |
-| VCTRL | analog input | 0 to VDD, high impedance; higher is longer |
+| VCTRL | analog input | 0 to VDD, high impedance; higher is longer. At tt no pulse comes out below about 0.45 V (design review S4) |
 | OUT | RF output | monocycle into 50 ohm, DC-grounded by the shunt inductor |
 
 ## Layout of the project
