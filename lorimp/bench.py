@@ -9,7 +9,7 @@ from lorimp.corners import ROOT, corners, header
 
 CELLS = ["clock_receiver", "delay_cell", "impulse_former", "bpsk_modulator",
          "output_driver", "pulse_shaper", "power_header"]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -78,9 +78,14 @@ def run(setting, name, template, extra, timeout=3600):
     for line in log.splitlines():
         if line.startswith("Error") or "failed!" in line or "Timestep too small" in line:
             raise SimulationError(f"{name}: {line.strip()}")
+    return parse_figures(result.stdout, special=False)
+
+
+def parse_figures(text, special=True):
+    """Lines 'name = number' as a dict; nan and inf only where special is set."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
-        if match:
+        if match and (special or match.group(2) not in ("nan", "inf")):
             figures[match.group(1)] = float(match.group(2))
     return figures

@@ -1,15 +1,12 @@
 """Run a plain ngspice deck of the project at one corner, in a run folder of its own."""
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from lorimp.bench import absolute_includes
+from lorimp.bench import absolute_includes, parse_figures
 from lorimp.corners import ROOT, header
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def prepare(deck, corner, folder, mismatch=False, seed=1):
@@ -32,11 +29,7 @@ def run(deck, corner="tt", folder=None, mismatch=False, seed=1, timeout=1800):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {deck} at {corner}; see {folder / 'run.log'}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = parse_figures(result.stdout)
     errors = [line for line in result.stdout.splitlines() if line.startswith("Error")]
     if errors:
         raise RuntimeError(f"ngspice reported errors on {deck} at {corner}: {errors[0]}")
