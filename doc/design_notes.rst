@@ -35,6 +35,11 @@ The jitter estimate over-counts multi-stage blocks
 
 The jitter bench biases a whole block with its output at half supply. In a block of several inverters every stage then sits at its trip point, and the first stage's noise reaches the output through the DC gain of the rest, which a switching edge never sees. The receiver alone then gives 9 ps at tt. The figure is kept as an upper estimate until each stage is biased on its own.
 
+A 1.8 V switch left the bottom of VCTRL dead
+--------------------------------------------
+
+With an nfet_01v8 or nfet_01v8_lvt switch in the delay cell, nothing tuned below about 0.5 to 0.6 V of VCTRL, and the rest of the curve then moved 15 to 16 ps for each 0.1 V (``benches/design/delay_cell.sp`` at tt). The gm/ID table (``make tables``) shows the 1.8 V nfet passing 1 uA/um only from 0.60 V. The switch is a native nfet_03v3_nvt, which conducts from VCTRL = 0. It also conducts slightly in the reference cell with CTRL at VSS, but both cells do the same, so delta at VCTRL = 0 stays near 0.3 ps.
+
 A minimum-length header leaks at ff_hot
 ---------------------------------------
 

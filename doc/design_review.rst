@@ -65,7 +65,7 @@ The plan was reviewed before design work started, against the specification alon
    * - S1
      - With a fast driver, OUT is two narrow lobes W apart. At 260 ps and a 35 ps edge the spectrum peaks near 2.5 GHz, below the band, while duration, amplitude and polarity all pass. A model that fits a monocycle to the duration hides this.
      - high
-     - Not fixed yet. A slew-limited last stage would make the lobe width follow W, but it needs pulses of 55 to 80 ps that the steering path cannot carry (case S4). The shaper cap and the W range put the band just above the propagation limit, where the lobes partly overlap. At tt the peak is 4.1 GHz at 210 ps and 3.0 GHz at 260 ps.
+     - Not fixed yet. A slew-limited last stage would make the lobe width follow W, but it needs pulses of 55 to 80 ps that the steering path cannot carry (case S4). The shaper cap and the W range put the band just above the propagation limit, where the lobes partly overlap. At tt the peak is 4.1 GHz at 210 ps and 3.0 GHz at 260 ps (``signoff run``, schematic).
      - Rows spectral_peak_low and spectral_peak_high (spectral peak of the 210, 235 and 260 ps pulses, both polarities, every corner). spectral_peak_low is pending.
    * - S2
      - At ss a VCTRL step can move the duration by more than the 50 ps band, so no simulated pulse lies in 210 to 260 ps while duration_short and duration_long pass and the band figures come from pulses outside the band.
@@ -78,7 +78,7 @@ The plan was reviewed before design work started, against the specification alon
      - The model takes each branch's amplitude and both edge times from block runs that include the fixed-seed mismatch samples, builds the two polarities separately and reports the worst margin.
      - Row spectral_lines (*not built yet*). The rule is in the pending entry of the model bench.
    * - S4
-     - The impulse travels as a pulse through the buffer, the pass-gate multiplexer and the driver. At tt a pulse under about 140 ps at P dies on the way, and the limit doubles at ss. With W at 28 ps for VCTRL = 0, VCTRL below 1.35 V gave no output at all at tt.
+     - The impulse travels as a pulse through the buffer, the pass-gate multiplexer and the driver. On the tune bench at tt (schematic) a pulse under about 140 ps at P died on the way, and the corner factors put the limit near twice that at ss. With W at 28 ps for VCTRL = 0, VCTRL below 1.35 V gave no output at all at tt.
      - high
-     - The delay stage on the tunable path is three inverters, so W starts near 120 ps at tt. The band sits just above the limit at tt and ff. At ss the shortest full pulse is about 290 ps, so the short end, the band search and the band figures miss there. Forming the pulse after the steering, from edges that cannot die, is the way out and changes the architecture.
+     - The delay stage on the tunable path is three inverters, so W starts near 120 ps at tt. The band sits just above the limit at tt and ff. At ss the shortest full pulse is 347 ps (ss_cold, ``signoff run``), so the short end, the band search and the band figures miss there. Forming the pulse after the steering, from edges that cannot die, is the way out and changes the architecture.
      - Tune bench (``settings_without_pulse``, ``band_miss_ps``), rows duration_short and band_reach.
