@@ -28,7 +28,7 @@ def plot(folder, settings, path):
     axis.legend()
     figure.tight_layout()
     figure.savefig(path)
-    print(f"wrote {path.relative_to(ROOT)}")
+    print(f"wrote {path}")
 
 
 def main():
