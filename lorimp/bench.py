@@ -8,7 +8,7 @@ from pathlib import Path
 from lorimp.corners import ROOT, corners, header
 
 CELLS = ["clock_receiver", "delay_cell", "impulse_former", "bpsk_modulator",
-         "output_driver", "pulse_shaper", "power_header"]
+         "output_driver_p", "output_driver_n", "pulse_shaper", "power_header"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 

@@ -1,64 +1,63 @@
 * BPSK modulator
-.subckt bpsk_modulator P DATA EN INP INN VDDV VSS
+.subckt bpsk_modulator X Y DATA EN XP YP XN YN VDDV VSS
 
-* input buffer, so the former sees 12 um of gate and the splitter gets 20 ps edges
-XMNB1 PI P VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPB1 PI P VDDV VDDV sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMNB2 PF PI VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPB2 PF PI VDDV VDDV sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-
-* splitter, inverter for the N branch
-* Weak n and strong p narrow the low pulse on PB, so both branches leave with one
-* width. The 3.4 um n was tuned on the tune bench at tt.
-XMNS PB PF VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XMPS PB PF VDDV VDDV sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-
-* splitter, always-on gate for the P branch
-* wide, so its delay matches the inverter's into the same load
-XMNA PD VDDV PF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPA PD VSS PF VDDV sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* phase splitters, an inverter for the P branch and an always-on gate for the N branch
+XMNSX XB X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPSX XB X VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNTX XD VDDV X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPTX XD VSS X VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNSY YB Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPSY YB Y VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNTY YD VDDV Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPTY YD VSS Y VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * data and enable decode
 XMNI DATAB DATA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPI DATAB DATA VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* select P: NAND of DATA and EN, then inverter
+* select P, NAND of DATA and EN, then inverter
 XMNP1 SELPB DATA NP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNP2 NP EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPP1 SELPB DATA VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPP2 SELPB EN VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNP3 SELP SELPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPP3 SELP SELPB VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* select N: NAND of DATA-bar and EN, then inverter
+XMNP3 SELP SELPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPP3 SELP SELPB VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* select N, NAND of DATA-bar and EN
 XMNN1 SELNB DATAB NN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNN2 NN EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPN1 SELNB DATAB VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPN2 SELNB EN VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNN3 SELN SELNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN3 SELN SELNB VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* P branch steering gate and low clamp
-* 6 um n and 18 um p keep the driver input edges near 25 ps
-XMNG1 INP SELP PD VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPG1 INP SELPB PD VDDV sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-* clamp holds the driver input at its rest level, small because it only fights leakage
-XMNC1 INP SELPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* P branch steering, NAND with SELP, clamps XP and YP high when idle
+* The edge input sits next to the output and the select input at ground.
+XMNXP1 XP XB MXP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNXP2 MXP SELP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPXP1 XP XB VDDV VDDV sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMPXP2 XP SELP VDDV VDDV sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNYP1 YP YB MYP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNYP2 MYP SELP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPYP1 YP YB VDDV VDDV sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMPYP2 YP SELP VDDV VDDV sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* N branch steering gate and high clamp
-XMNG2 INN SELN PB VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPG2 INN SELNB PB VDDV sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMPC2 INN SELN VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* N branch steering, NOR with SELNB, clamps XN and YN low when idle
+XMPXN1 XN XD MXN VDDV sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPXN2 MXN SELNB VDDV VDDV sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNXN1 XN XD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNXN2 XN SELNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPYN1 YN YD MYN VDDV sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPYN2 MYN SELNB VDDV VDDV sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNYN1 YN YD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNYN2 YN SELNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire loads
-Cw1 PI VSS 1f
-Cw2 PF VSS 3f
-Cw3 PB VSS 3f
-Cw4 PD VSS 3f
-Cw5 INP VSS 3f
-Cw6 INN VSS 3f
-Cw7 SELP VSS 1f
-Cw8 SELPB VSS 1f
-Cw9 SELN VSS 1f
-Cw10 SELNB VSS 1f
+* wiring
+CwXB XB VSS 2f
+CwXD XD VSS 2f
+CwYB YB VSS 2f
+CwYD YD VSS 2f
+CwXP XP VSS 2f
+CwYP YP VSS 2f
+CwXN XN VSS 2f
+CwYN YN VSS 2f
+CwSELP SELP VSS 3f
+CwSELPB SELPB VSS 3f
+CwSELNB SELNB VSS 3f
 .ends bpsk_modulator

@@ -16,9 +16,6 @@ XMS OUT CTRL S VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=
 * sized for W of 129 ps at VCTRL = VDD at ff_hot
 XMC S VDDV S VSS sky130_fd_pr__nfet_01v8 w=3.6 l=3.6 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
-* 1.8 pF on CTRL keeps the switch kickback near 2.5 mV
-XCD CTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
 * wiring
 CwOUT OUT VSS 2f
 CwS S VSS 2f

@@ -1,5 +1,5 @@
 * power header
-.subckt power_header VDD EN VDDV VDDP VDDN VSS
+.subckt power_header VDD EN VCTRL VDDV VDDP VDDN VSS
 
 * Enable inverter
 * pulls the header gates low fast enough at ss_cold, l=0.18 for low standby leakage
@@ -65,5 +65,9 @@ XCVDDV1 VDDV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVDDV2 VDDV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVDDV3 VDDV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVDDV4 VDDV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 5.4 pF on VCTRL, next to the core, holds the kickback of every tuned switch
+XCVCTRL1 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVCTRL2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVCTRL3 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends power_header
