@@ -8,13 +8,13 @@ XMN1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * The switch is a native device so that it conducts from VCTRL = 0. A 1.8 V
 * switch leaves the lowest 0.6 V of VCTRL dead (sizing.py) and steepens the rest beyond
-* 10 ps per 100 mV. At 1.5 um it charges only part of the capacitor within
-* the edge, which keeps W linear in VCTRL.
-XMS OUT CTRL S VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 10 ps per 100 mV. At 2.75 um it still charges only part of the capacitor within
+* the edge, which keeps W close to linear in VCTRL.
+XMS OUT CTRL S VSS sky130_fd_pr__nfet_03v3_nvt w=2.75 l=0.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 
 * load capacitor, inverted while S stays below VDDV - Vt
-* sized for W of 129 ps at VCTRL = VDD at ff_hot
-XMC S VDDV S VSS sky130_fd_pr__nfet_01v8 w=3.6 l=3.6 ad=1.044 as=1.044 pd=7.78 ps=7.78
+* 20 um2 puts the longest pulse above 350 ps at ff_hot (tune bench)
+XMC S VDDV S VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * wiring
 CwOUT OUT VSS 2f

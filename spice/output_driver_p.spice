@@ -2,38 +2,65 @@
 .subckt output_driver_p XP YP DRVP VCTRL VDDP VSS
 
 * first tuned stage of each path
-* The native switch loads the node only below VCTRL less its threshold, so each
-* path passes one tuned rising and one tuned falling edge and the window stays equal.
-XMNX1 XA XP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPX1 XA XP VDDP VDDP sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCX1 SX1 VDDP SX1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMNY1 YA YP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPY1 YA YP VDDP VDDP sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCY1 SY1 VDDP SY1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* Each path passes one tuned rising and one tuned falling edge, so the tuned
+* delay cancels in the window. Both tuned stages are the same size and drive the
+* same gate, so the cancellation holds at every VCTRL.
+* 10 and 26 um for a fan-out near 2.3 into the output gate
+XMNX1 XA XP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPX1 XA XP VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
+* 12 um native switch and 25 um2 capacitor set the edge at VCTRL = VDD
+XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCX1 SX1 VDDP SX1 VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNY1 YA YP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPY1 YA YP VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCY1 SY1 VDDP SY1 VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* second tuned stage, a scaled copy of the first, sets the slope at the output gate
-XMNX2 XG XA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPX2 XG XA VDDP VDDP sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMCX2 SX2 VDDP SX2 VSS sky130_fd_pr__nfet_01v8 w=7.8 l=7.8 ad=2.262 as=2.262 pd=16.18 ps=16.18
-XMNY2 YG YA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPY2 YG YA VDDP VDDP sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMCY2 SY2 VDDP SY2 VSS sky130_fd_pr__nfet_01v8 w=7.8 l=7.8 ad=2.262 as=2.262 pd=16.18 ps=16.18
+* replica of the output NOR as the first stage's load, second input held on
+XMPRXB MRX VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMPRXA XB XA MRX VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMNRXA XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMNRXB XB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMPRYA MRY YA VDDP VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMPRYB YB VSS MRY VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMNRYA YB YA VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMNRYB YB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+
+* buffers into the second tuned stage
+XMNXB2 XC XB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPXB2 XC XB VDDP VDDP sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNYB2 YC YB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPYB2 YC YB VDDP VDDP sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* second tuned stage, a copy of the first
+XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPX2 XG XC VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCX2 SX2 VDDP SX2 VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPY2 YG YC VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCY2 SY2 VDDP SY2 VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * output NOR, DRVP high while XG and YG are both low
-* YG's pull-up sits at the rail, so the stack node is charged between pulses
-XMPGY MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XMPGX DRVP XG MG VDDP sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XMNGX DRVP XG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMNGY DRVP YG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* YG's pull-up sits at the rail, so the stack node is charged between pulses.
+* The 60 um stack and 22 um pull-downs put the switching point near 0.83 V, where
+* the NAND of the N driver switches too.
+XMPGY MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMPGX DRVP XG MG VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMNGX DRVP XG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMNGY DRVP YG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * wiring
 CwXA XA VSS 2f
 CwYA YA VSS 2f
+CwXB XB VSS 2f
+CwYB YB VSS 2f
+CwXC XC VSS 2f
+CwYC YC VSS 2f
 CwXG XG VSS 2f
 CwYG YG VSS 2f
 CwMG MG VSS 2f
+CwMRX MRX VSS 2f
+CwMRY MRY VSS 2f
 .ends output_driver_p
