@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DESIGN := $(wildcard benches/design/*.sp)
 
-.PHONY: all deps pulse tables sizes test unit signoff design tune bpsk energy wake standby jitter clean
+.PHONY: all deps pulse tables sizes test unit signoff design tune bpsk energy wake standby jitter layout layout-png clean
 
 all: pulse
 
@@ -31,16 +31,30 @@ test: deps
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # block design benches at one corner
 design:
 	@for deck in $(DESIGN); do $(PYTHON) -m lorimp.run_deck $$deck --corner $(CORNER) || exit 1; done
 
+# block design benches at the range crossings, outside CI; writes doc/crossings.rst
+.PHONY: crossings
+crossings:
+	$(PYTHON) -m lorimp.crossings
+
 # one row bench at one corner
 tune bpsk energy wake standby jitter:
 	signoff sim signoff/lorimp.toml $@ --corner $(CORNER)
+
+# the drawn core and its LVS schematics in build/layout
+layout:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+	$(PYTHON) layout/core.py build/layout
+
+# a picture of it for the docs
+layout-png: layout
+	$(PYTHON) layout/png.py build/layout/tx_core.gds doc/core_layout.png
 
 clean:
 	rm -rf build

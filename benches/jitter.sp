@@ -1,3 +1,6 @@
-jitter stage bench
-* one block on the pulse path, its input from Vin and its next block as load
+lorimp jitter stage bench
+.include spice/tx_core.spice
+
+* Keep the sparse solver, because KLU gives wrong .noise results.
+.options sparse
 .end

@@ -6,7 +6,7 @@ standby bench
 VDD vdd 0 {vdd}
 Vclk clksource 0 PULSE(0 {vdd} 50n 200p 200p 49.8n 100n)
 Rclk clksource clk 50
-Vdata datasource 0 PULSE(0 {vdd} 0 100p 100p 99.9n 200n)
+Vdata datasource 0 PULSE(0 {vdd} 25n 100p 100p 99.9n 200n)
 Rdata datasource data 1k
 Ven ensource 0 0
 Ren ensource en 1k
@@ -17,6 +17,8 @@ Rvctrl vctrlsource vctrl 10k
 Xtx vdd 0 clk en data vctrl out lorimp_tx
 Rload out 0 50
 Cpad out 0 150f
+
+.options trtol=1 reltol=1e-4
 
 * average over whole clock periods after the rails have settled
 .tran 1p 2000n 0 1n

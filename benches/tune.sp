@@ -19,4 +19,8 @@ Rvctrl vctrlsource vctrl 10k
 Xtx vdd 0 clk en data vctrl out lorimp_tx
 Rload out 0 50
 Cpad out 0 150f
+
+* The default trtol of 7 lets a 50 ps maximum step skip across the monocycle,
+* so tighten the truncation error control to resolve the pulse.
+.options trtol=1 reltol=1e-4
 .end

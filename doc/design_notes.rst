@@ -1,7 +1,46 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the circuit, with its cause and the fix. Figures name the run that made them. All are schematic figures unless stated otherwise.
+Each entry is a design failure met while building the circuit, with its cause and the fix. Figures name the run that made them, and all are schematic figures unless stated otherwise. The second circuit (the impulse formed in the output stage) comes first, and the first circuit's notes follow.
+
+A scaled first tuned stage unbalanced the two polarities
+---------------------------------------------------------
+
+Each driver path passes one tuned rising and one tuned falling edge, so the tuned delay cancels in the window only if both tuned stages shift their edges alike. The first cut scaled the first tuned stage down by 3.4 from the second and fed it straight from the modulator. On a whole-chain transient at tt (VCTRL 0.45, 0.9 and 1.35 V) W_P - W_N at the output gate inputs went from +5 ps to +86 and +150 ps. A stronger first stage (8 um switch) moved it to -47, +62 and +89 ps, because the first stage dominates at low VCTRL and the second at high VCTRL. The cause is that the second stage is driven by the first stage's slow tuned edge, while the first is driven by a sharp one, so the two cross their next stage's threshold at different points of the tuned part of the swing.
+
+The fix makes both tuned stages the same size and gives them the same conditions. A buffer pair restores a sharp edge between them, and the first stage drives a replica of the output gate (a NOR or NAND with its second input held on). The duration difference at OUT is then nearly constant over VCTRL (19 to 23 ps from 0 to 1.8 V on the chain at tt), and that offset was trimmed in the modulator.
+
+An idle branch leaked edges to OUT
+----------------------------------
+
+The steering NAND and NOR first had the edge input next to their output. In the idle branch the select device was off, but charge sharing through the switching edge device still dipped XP, and the kick reached DRVP through the output NOR's large devices. ``benches/design/bpsk_modulator.sp`` showed OUT moving 12.9 mV when DATA rose in the high half of the clock. The select device now sits next to the output and the rest clamps are 3 um (P) and 1.5 um (N), which brought it to 8.5 mV (tt, same bench). That is still over the 5 mV budget but under the 25 mV that the bpsk bench counts as a pulse.
+
+Switched capacitors tune the DRV edges only weakly
+--------------------------------------------------
+
+The native switch loads a node only below VCTRL less its threshold, and its body effect and thick oxide give it several hundred ohms at 12 um. Its time constant with the capacitor is longer than the edge, so the capacitor is only partly charged within the edge. On the whole chain at tt (VCTRL = 1.2 V) a 0.42 um switch with 1 um2 gave DRV edges of 105 and 52 ps, and a 24 um switch with 81 um2 gave 120 and 86 ps, while W was 250 ps in both. Durations in the band then rise faster than the edges, and the spectral peak of the 260 ps pulse sits at 3.05 GHz at tt (``signoff sim signoff/lorimp.toml tune --corner tt``), against 3.1 GHz. Three changes were tried on the chain at tt, each with the product of spectral peak and duration at about 250 ps:
+
+#. A 12 um native switch with a 30 um2 capacitor in every tuned stage gave 0.79 and 0.83 (P and N).
+#. A 16 um switch with 30 um2 on larger tuned stages (14 and 36 um) gave 0.79 and 0.80.
+#. Thin-oxide nfet_01v8_lvt switches (8 um with 25 um2, and 16 um with 36 um2) gave 0.78 and 0.82 both times, with no tuning below about 0.5 V.
+
+The product has to reach about 0.81 at 260 ps. The row spectral_peak_low is pending with its best figure.
+
+The short end is not reached at ss
+----------------------------------
+
+The shortest valid pulse is a window of about 80 ps at the output gate inputs with untuned edges of about 50 ps (fan-out near 2.3). Both scale with the corner, so 200 ps at tt becomes 282 ps at ss_hot (tune bench, ``signoff sim ... tune --corner ss_hot``). Three attempts, each on the chain at tt and VCTRL = 0:
+
+#. A 5.5 um pull-up in place of 4 um in the impulse former's last inverter narrowed the window, but the N pulse then came out with the wrong polarity. DRVN swung only 1.1 V, and the coupling of the NAND's rising input into DRVN reached OUT first.
+#. A larger tuned stage (14 and 36 um) and output gate (80 and 30 um) left the shortest duration at 188 ps, because the heavier modulator load widened the window again.
+#. Thin-oxide switches, which leave every capacitor off at VCTRL = 0, left it at 185 ps.
+
+Faster untuned edges need stages with a fan-out near 1.2, which with the replica loads would cost about 1.6 times the tuned-node energy, past the 12 pJ row at VCTRL = VDD (11.4 pJ now at tt). duration_short and band_reach are pending at ss.
+
+Unresolved pulses and repeated time points
+------------------------------------------
+
+``.options trtol=1 reltol=1e-4`` with a 50 ps maximum step still left saved points up to 9 ps apart inside a pulse at tt and 16 ps on long pulses at ss, which ``lorimp/measure.py`` refuses (more than 5 ps). A PWL source whose breakpoints fall every 5 ps from 0.2 to 3 ns after each rising CLK edge forces the points, for about 35% more run time. Halving the maximum step to 25 ps on the tune deck at tt (VCTRL 1.0, 1.3 and 1.6 V) moved durations by at most 0.02 ps, amplitudes by 0.05 mV and zero crossings by 0.19 ps. With the forced points, wrdata's default six digits printed some neighbouring times as equal, and the trace reader refused the trace. The decks now set ``numdgt`` to 12.
 
 Separated lobes put the spectrum below the band
 -----------------------------------------------
@@ -44,25 +83,3 @@ A minimum-length header leaks at ff_hot
 ---------------------------------------
 
 The device table (``make tables``) gives 44 nA/um off current for a 0.15 um pfet_01v8 at ff_hot and 0.14 nA/um at 0.18 um. A 190 um header at 0.15 um would leak 8 uA against the 1 uA limit. The header switches use l = 0.18.
-Block bench figures
--------------------
-
-Each block bench runs one block with its next stage as load. The figures below are from the schematic at tt, made with ``python3 -m lorimp.run_deck benches/design/NAME.sp --corner tt`` (``make design`` runs them all) on the committed circuit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Figures at tt
-   * - delay_cell
-     - Delta of 0.3, 14.7, 34.8, 62.8 and 93.9 ps at VCTRL of 0, 0.45, 0.9, 1.35 and 1.8 V, monotonic. VCTRL kickback 2.4 mV through 10 kohm.
-   * - impulse_former
-     - W of 120, 142, 170, 207 and 246 ps at the same settings, at most 8.9 ps for each 0.1 V. P rises in 54 ps and falls in 56 ps, peaks at 97% of VDD at least, and shows a 23 mV glitch on the falling CLK edge. 1.18 pJ a pulse.
-   * - output_driver
-     - DRVP rises in 55 ps and falls in 41 ps (10 to 90%) into the shaper, so the slopes differ by 25%. With 140 and 180 ps source pulses through the modulator, OUT gives 192 and 262 ps (P branch) and 180 and 258 ps (N branch), with peak-to-peak of 316 and 401 mV against 193 and 404 mV. The 140 ps pulse lies at the propagation limit, hence the 48% mismatch there. 0.96 pJ for both drivers.
-   * - pulse_shaper
-     - Third lobe 2.3% (P branch) and 3.2% (N branch) of peak with about 200 ps pulses at the driver inputs.
-   * - power_header
-     - Wake to 1% in 6.4 ns, 156 pJ to charge the rails, droop of 0.95% on VDDP for a 0.43 pC pulse, 0.0002% coupled onto VDDN and VDDV.
-   * - power_header_off
-     - 0.00002 uA with EN low and the rails up, 0.00008 uA with the rails held low (tt).

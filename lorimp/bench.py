@@ -7,6 +7,10 @@ from pathlib import Path
 
 from lorimp.corners import ROOT, corners, header
 
+GRID_STEP = 5e-12
+GRID_SPAN = (0.2e-9, 3e-9)
+FIRST_EDGE = 50e-9
+PERIOD = 100e-9
 CELLS = ["clock_receiver", "delay_cell", "impulse_former", "bpsk_modulator",
          "output_driver_p", "output_driver_n", "pulse_shaper", "power_header"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -48,6 +52,24 @@ class Setting:
         return [f".include {self.folder / 'header.spice'}", f".include {path}"]
 
 
+def grid_lines():
+    """A source whose breakpoints place a time point every 5 ps after each rising CLK edge."""
+    # The truncation error control leaves up to 16 ps between the saved points on the
+    # slow tail of a long pulse at ss, and the measurements refuse more than 5 ps.
+    # PWL breakpoints force the points, and r=0 repeats them every clock period.
+    points = ["0 0"]
+    count = round((GRID_SPAN[1] - GRID_SPAN[0]) / GRID_STEP)
+    for index in range(count + 1):
+        moment = FIRST_EDGE + GRID_SPAN[0] + index * GRID_STEP
+        points.append(f"{moment * 1e9:.3f}n 0")
+    points.append(f"{PERIOD * 1e9:.0f}n 0")
+    lines = []
+    for index in range(0, len(points), 16):
+        lines.append(("Vgrid grid 0 PWL(" if index == 0 else "+ ") + " ".join(points[index:index + 16]))
+    lines[-1] += ") r=0"
+    return lines + ["Rgrid grid 0 1k"]
+
+
 def absolute_includes(lines):
     """Point project-relative .include lines at the project."""
     result = []
@@ -59,10 +81,35 @@ def absolute_includes(lines):
     return result
 
 
+def defined(path):
+    """Names of the subcircuits that a netlist file defines."""
+    text = Path(path).read_text()
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+
+
+def own_copies(lines, netlist):
+    """Drop the template's includes of subcircuits that the given netlist already defines."""
+    # Under signoff the netlist holds the extracted core, and a second definition from
+    # spice/ would be ignored by ngspice with only a warning.
+    given = defined(netlist)
+    kept = []
+    for line in lines:
+        match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and (ROOT / match.group(1)).is_file():
+            names = defined(ROOT / match.group(1))
+            if names and names <= given:
+                continue
+        kept.append(line)
+    return kept
+
+
 def run(setting, name, template, extra, timeout=3600):
     """Write template plus extra lines as deck NAME in the run folder, run it, return figures."""
     lines = (ROOT / template).read_text().splitlines()
-    deck = [lines[0], *setting.preamble(), *absolute_includes(lines[1:]), *extra, ".end"]
+    body = lines[1:]
+    if setting.signoff:
+        body = own_copies(body, os.environ["SIGNOFF_NETLIST"])
+    deck = [lines[0], *setting.preamble(), *absolute_includes(body), *extra, ".end"]
     deck = [line for line in deck if line.strip().lower() != ".end"] + [".end"]
     path = setting.folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")

@@ -23,7 +23,15 @@ def corners():
 
 def header(name, mismatch=False, seed=1):
     """Model and condition lines for one corner, as signoff writes them."""
-    corner = corners()[name]
+    return condition_header(corners()[name], mismatch, seed)
+
+
+def condition_header(corner, mismatch=False, seed=1):
+    """Model and condition lines for any process, supply, temperature and passives.
+
+    corner holds process, vdd and temp, and optionally res and cap ("high" or "low"),
+    as a [[corner]] entry of the limits file does.
+    """
     combined = pdk_root()
     process = corner["process"]
     res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")

@@ -5,10 +5,15 @@ from pathlib import Path
 import numpy as np
 
 THRESHOLD = 0.1
+RESOLUTION = 5e-12
 
 
 class TraceError(ValueError):
     """A trace is missing, garbled, truncated or holds no pulse."""
+
+
+class ResolutionError(TraceError):
+    """A pulse whose saved samples are too far apart to measure."""
 
 
 def read_trace(path):
@@ -62,19 +67,40 @@ def _crossing(time, value, index, level):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def _above_threshold(time, value, start, stop, floor):
-    """Window, its samples, and the indices at or above 10% of the peak magnitude."""
-    time, value = window(time, value, start, stop)
+def _above_threshold(time, value, floor):
+    """Indices at or above 10% of the peak magnitude, and that level."""
     magnitude = np.abs(value)
     peak = magnitude.max()
-    if peak < floor:
+    if not peak > 0 or peak < floor:
         raise TraceError(f"no pulse in the window (peak {peak:.3g} V)")
-    return time, value, np.flatnonzero(magnitude >= THRESHOLD * peak), THRESHOLD * peak
+    above = np.flatnonzero(magnitude >= THRESHOLD * peak)
+    _check_resolution(time, above)
+    return above, THRESHOLD * peak
+
+
+def _check_resolution(time, above):
+    """Refuse a pulse whose samples across its 10% span lie more than 5 ps apart."""
+    # The intervals that hold the two outer crossings count as well, because each
+    # crossing is interpolated across one of them.
+    first = max(above[0] - 1, 0)
+    last = min(above[-1] + 1, time.size - 1)
+    gap = np.max(np.diff(time[first:last + 1])) if last > first else np.inf
+    # allow 1 fs of rounding in the saved times
+    if gap > RESOLUTION + 1e-15:
+        raise ResolutionError(f"the pulse is not resolved: samples {gap * 1e12:.1f} ps apart "
+                              f"inside its 10% span, more than {RESOLUTION * 1e12:.0f} ps")
+
+
+def _pulse(time, value, start, stop, floor):
+    """Window, its samples, the indices at or above 10% of the peak magnitude and that level."""
+    time, value = window(time, value, start, stop)
+    above, level = _above_threshold(time, value, floor)
+    return time, value, above, level
 
 
 def duration(time, value, start, stop, floor=1e-3):
     """Span between the outer crossings of 10% of the peak magnitude, in seconds."""
-    time, value, above, level = _above_threshold(time, value, start, stop, floor)
+    time, value, above, level = _pulse(time, value, start, stop, floor)
     first, last = above[0], above[-1]
     if first == 0 or last == value.size - 1:
         raise TraceError("the pulse is cut by its window")
@@ -89,18 +115,20 @@ def peak_to_peak(time, value, start, stop, floor=1e-3):
     span = value.max() - value.min()
     if span < floor:
         raise TraceError(f"no pulse in the window ({span:.3g} V peak to peak)")
+    _above_threshold(time, value, 0.0)
     return span
 
 
 def polarity(time, value, start, stop, floor=1e-3):
     """Sign of the first lobe: +1 when the pulse first passes 10% of its peak going up."""
-    _, value, above, _ = _above_threshold(time, value, start, stop, floor)
+    _, value, above, _ = _pulse(time, value, start, stop, floor)
     return 1 if value[above[0]] > 0 else -1
 
 
 def spectral_peak(time, value, start, stop, low=0.5e9, high=10e9, step=10e6):
     """Frequency of the largest spectral magnitude of the pulse, in hertz."""
     time, value = window(time, value, start, stop)
+    _above_threshold(time, value, 0.0)
     grid = np.arange(time[0], time[-1], 0.5e-12)
     samples = np.interp(grid, time, value)
     frequency = np.arange(low, high + step / 2, step)

@@ -15,7 +15,7 @@ def plot(folder, settings, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    trace = measure.read_trace(folder / "pulse.txt")
+    trace = measure.read_trace(folder / tune.trace_name("pulse", 0))
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for offset, label in ((1, "DATA = 1"), (2, "DATA = 0")):
         start = tune.edge(offset)

@@ -91,6 +91,42 @@ def test_interpolate_outside_range_fails():
         measure.interpolate_at([200e-12, 220e-12], [0.0, 1.0], 260e-12)
 
 
+# resolution of the saved samples
+MEASURES = [measure.duration, measure.peak_to_peak, measure.polarity, measure.spectral_peak]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("function", MEASURES)
+def test_resolved_monocycle_passes(function, sign):
+    time, value, _ = monocycle(235e-12, sign=sign, step=5e-12)
+    function(time, value, 0.2e-9, 1.8e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("function", MEASURES)
+def test_monocycle_sampled_at_20_ps_fails(function, sign):
+    time, value, _ = monocycle(235e-12, sign=sign, step=20e-12)
+    with pytest.raises(measure.ResolutionError):
+        function(time, value, 0.2e-9, 1.8e-9)
+
+
+def test_coarse_steps_outside_the_pulse_pass():
+    fine, value, _ = monocycle(235e-12, step=1e-12)
+    inside = (fine > 0.75e-9) & (fine < 1.25e-9)
+    coarse = np.concatenate([np.arange(0.0, 0.75e-9, 50e-12), fine[inside],
+                             np.arange(1.25e-9, 2e-9, 50e-12)])
+    result = measure.duration(coarse, np.interp(coarse, fine, value), 0.2e-9, 1.8e-9)
+    assert result == pytest.approx(235e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_one_coarse_step_inside_the_pulse_fails(sign):
+    fine, value, _ = monocycle(235e-12, sign=sign, step=1e-12)
+    keep = (fine < 1.05e-9) | (fine > 1.06e-9)
+    with pytest.raises(measure.ResolutionError):
+        measure.duration(fine[keep], value[keep], 0.2e-9, 1.8e-9)
+
+
 # broken inputs
 def test_missing_trace_fails():
     with pytest.raises(measure.TraceError):

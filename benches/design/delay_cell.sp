@@ -1,86 +1,104 @@
 lorimp delay cell testbench
+.include spice/clock_receiver.spice
 .include spice/delay_cell.spice
 .include spice/impulse_former.spice
+.include spice/bpsk_modulator.spice
+.include spice/output_driver_p.spice
+.include spice/output_driver_n.spice
+.include spice/pulse_shaper.spice
+.include spice/power_header.spice
+.include spice/tx_core.spice
+.include spice/lorimp_tx.spice
+.csparam supply = {vdd}
 
-* supplies
-VDDV vddv 0 {vdd}
-VREC vrec 0 {vdd}
-VLOAD vload 0 {vdd}
+* supply
+VDD vdd 0 {vdd}
 
-* clock and stand-in receiver
-* The stand-in receiver does not invert, so the clock starts high and the
-* pulse fires on its falling edge at 2 ns. The rising edge at 52 ns fires none.
-VCLK clock_source 0 PULSE({vdd} 0 2n 200p 200p 49.8n 100n)
+* clock through 50 ohm, rising at 5 ns and 105 ns
+VCLK clock_source 0 PULSE(0 {vdd} 5n 200p 200p 49.8n 100n)
 RCLK clock_source clk 50
-XMPA clk_b clk vrec vrec sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA clk_b clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB in clk_b vrec vrec sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNB in clk_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tuning voltage
+* P pulse first, N pulse second, so both drivers switch their tuned loads
+VDATA data_source 0 PWL(0 {vdd} 80n {vdd} 80.1n 0)
+RDATA data_source data 1k
+VEN en_source 0 {vdd}
+REN en_source en 1k
+
+* VCTRL through 10 kohm, decoupled inside the header
 VCTRL ctrl_source 0 dc 0
 RCTRL ctrl_source vctrl 10k
 
-* delay cells and their load
-XTUNE in at vctrl vddv 0 delay_cell
-XREF in ar 0 vddv 0 delay_cell
-XFORM at ar p vddv 0 impulse_former
+* whole transmitter, so every switched capacitor hangs on VCTRL
+Xtx vdd 0 clk en data vctrl out lorimp_tx
+RL out 0 50
+CL out 0 150f
 
-* modulator input
-XMPL1 l1 p vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNL1 l1 p 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNG p vload t 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPG p 0 t vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPL2 l2 t vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNL2 l2 t 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-.tran 1p 102n 0 5p
+.options trtol=1 reltol=1e-4
+.tran 1p 160n 0 20p
 
 .control
 set num_threads=1
-save at ar vctrl vddv
-set k = 0
-set kick = 0
+save vctrl xtx.xcore.at xtx.xcore.ar xtx.vddv
 
-* Every setting restarts from its operating point, so VCTRL has settled
-* through 10 kohm and the decoupling before the first edge. Measures write
-* to /dev/null to keep the log down to the figures.
-foreach setting 0 0.45 0.9 1.35 1.8
-  echo running VCTRL = $setting V
-  alter VCTRL dc = $setting
+let vdd = const.supply
+let settings = 13
+let failures = 0
+let kick_max = 0
+let delta_step_min = 1e6
+let delta_last = -1
+
+let k = 0
+while k < settings
+  let setting = vdd*k/(settings - 1)
+  echo running VCTRL = $&setting V
+  alter VCTRL dc = $&setting
   run
+  let vctrl_mv = 1000*setting
+  echo vctrl_s{$&k}_mv = $&vctrl_mv
 
-  * measure the edge times at half supply
-  meas tran supply find v(vddv) at=1n > /dev/null
-  let half = supply/2
+  * delay cell outputs at half the core rail
+  let rail = 0
+  meas tran rail find v(xtx.vddv) at=4n > /dev/null
+  let half = rail/2
   let tune = -1
   let ref = -1
-  meas tran tune when v(at)=$&half rise=1 > /dev/null
-  meas tran ref when v(ar)=$&half rise=1 > /dev/null
-  if tune > 0 & ref > 0
-    let delta = (tune - ref)*1e12
-    echo delta{$k}_ps = $&delta
+  meas tran tune when v(xtx.xcore.at)=$&half rise=1 from=5n to=15n > /dev/null
+  meas tran ref when v(xtx.xcore.ar)=$&half rise=1 from=5n to=15n > /dev/null
+  if rail gt 0.9*vdd and tune gt 0 and ref gt 0
+    let delta = 1e12*(tune - ref)
+    echo delta_s{$&k}_ps = $&delta
+    if delta_last gt -1
+      let delta_step_min = min(delta_step_min, delta - delta_last)
+    end
+    let delta_last = delta
   else
-    echo delta{$k}_ps not measured, an output did not cross half supply
+    echo setting {$&k}: delta not measured
+    let failures = failures + 1
   end
 
-  * measure the kickback against the settled value over one period
-  meas tran settled find v(vctrl) at=1.5n > /dev/null
-  meas tran highest max v(vctrl) from=1.5n to=101n > /dev/null
-  meas tran lowest min v(vctrl) from=1.5n to=101n > /dev/null
-  let swing = 1000*(highest - settled)
-  if 1000*(settled - lowest) > swing
-    let swing = 1000*(settled - lowest)
-  end
-  if swing > $kick
-    set kick = "$&swing"
-  end
+  * VCTRL against its settled value over both pulses
+  let settled = 0
+  let highest = 0
+  let lowest = 0
+  meas tran settled find v(vctrl) at=4n > /dev/null
+  meas tran highest max v(vctrl) from=4n to=160n > /dev/null
+  meas tran lowest min v(vctrl) from=4n to=160n > /dev/null
+  let kick = 1000*max(highest - settled, settled - lowest)
+  echo kickback_s{$&k}_mv = $&kick
+  let kick_max = max(kick_max, kick)
 
-  let next = $k + 1
-  set k = "$&next"
+  let k = k + 1
 end
 
-echo kickback_mv = $kick
+* worst over the sweep, given only when every setting measured
+echo measure_failures = $&failures
+if failures eq 0
+  echo delta_step_min_ps = $&delta_step_min
+  echo delta_max_ps = $&delta_last
+  echo kickback_mv = $&kick_max
+else
+  echo no worst figures, because $&failures measures failed
+end
 .endc
 
 .end

@@ -1,158 +1,147 @@
 lorimp impulse former testbench
+.include spice/clock_receiver.spice
 .include spice/delay_cell.spice
 .include spice/impulse_former.spice
+.include spice/bpsk_modulator.spice
+.include spice/output_driver_p.spice
+.include spice/output_driver_n.spice
+.include spice/pulse_shaper.spice
+.include spice/tx_core.spice
+.csparam supply = {vdd}
 
 * supplies
 VDDV vddv 0 {vdd}
-VREC vrec 0 {vdd}
-VLOAD vload 0 {vdd}
+VDDP vddp 0 {vdd}
+VDDN vddn 0 {vdd}
 
-* clock and stand-in receiver
-* The stand-in receiver does not invert, so the clock starts high and the
-* pulse fires on its falling edge at 2 ns. The rising edge at 52 ns fires none.
-VCLK clock_source 0 PULSE({vdd} 0 2n 200p 200p 49.8n 100n)
+* clock through 50 ohm, rising at 5 ns and falling at 55 ns
+VCLK clock_source 0 PULSE(0 {vdd} 5n 200p 200p 49.8n 100n)
 RCLK clock_source clk 50
-XMPA clk_b clk vrec vrec sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA clk_b clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB in clk_b vrec vrec sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNB in clk_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tuning voltage
+* P branch steered, so the modulator loads X and Y as in a pulse
+VDATA data_source 0 {vdd}
+RDATA data_source data 1k
+VEN en_source 0 {vdd}
+REN en_source en 1k
+
+* VCTRL through 10 kohm onto the header's 5.4 pF of decoupling
 VCTRL ctrl_source 0 dc 0
 RCTRL ctrl_source vctrl 10k
+XCV1 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV3 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* delay cells and impulse former
-XTUNE in at vctrl vddv 0 delay_cell
-XREF in ar 0 vddv 0 delay_cell
-XFORM at ar p vddv 0 impulse_former
+* the former sits inside the core, between the real delay cells and modulator
+Xcore clk data en vctrl drvp drvn vddv vddp vddn 0 tx_core
+Xshaper drvp drvn out 0 pulse_shaper
+RL out 0 50
+CL out 0 150f
 
-* modulator input
-XMPL1 l1 p vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNL1 l1 p 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNG p vload t 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPG p 0 t vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPL2 l2 t vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNL2 l2 t 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-.tran 1p 102n 0 5p
+.options trtol=1 reltol=1e-4
+.tran 1p 62n 0 20p
 
 .control
 set num_threads=1
-save p vddv i(VDDV)
-set k = 0
-set named = 0
-set glitch = 0
-set peak_low = 100
-set step_high = -1000
-set step_low = 1000
-set width_1 = -1
-set width_2 = -1
+save clk xcore.x xcore.y
 
-* VCTRL runs from 0 to 1.8 V in 50 mV steps. Every setting restarts from its
-* operating point, so VCTRL has settled through 10 kohm and the decoupling.
-* Measures write to /dev/null to keep the log down to the figures.
-while $k < 37
-  let setting = $k*0.05
+let vdd = const.supply
+let half = vdd/2
+let low = 0.1*vdd
+let high = 0.9*vdd
+let settings = 9
+let failures = 0
+let edge_max = 0
+let w_min = 1e6
+let w_max = 0
+let w_step_min = 1e6
+let order_min = 1e6
+let w_last = -1
+
+let k = 0
+while k < settings
+  let setting = vdd*k/(settings - 1)
   echo running VCTRL = $&setting V
   alter VCTRL dc = $&setting
   run
+  let vctrl_mv = 1000*setting
+  echo vctrl_s{$&k}_mv = $&vctrl_mv
 
-  * measure the pulse width at half supply
-  meas tran supply find v(vddv) at=1n > /dev/null
-  let half = supply/2
-  let start = -1
-  let stop = -1
-  meas tran start when v(p)=$&half rise=1 > /dev/null
-  meas tran stop when v(p)=$&half fall=1 > /dev/null
-  let width = 0
-  if start > 0 & stop > start
-    let width = (stop - start)*1e12
-  end
+  * edge pair on the rising clock edge
+  let x_fall = -1
+  let y_rise = -1
+  let x_fall90 = -1
+  let x_fall10 = -1
+  let y_rise10 = -1
+  let y_rise90 = -1
+  meas tran x_fall when v(xcore.x)=$&half fall=1 from=5n to=15n > /dev/null
+  meas tran y_rise when v(xcore.y)=$&half rise=1 from=5n to=15n > /dev/null
+  meas tran x_fall90 when v(xcore.x)=$&high fall=1 from=5n to=15n > /dev/null
+  meas tran x_fall10 when v(xcore.x)=$&low fall=1 from=5n to=15n > /dev/null
+  meas tran y_rise10 when v(xcore.y)=$&low rise=1 from=5n to=15n > /dev/null
+  meas tran y_rise90 when v(xcore.y)=$&high rise=1 from=5n to=15n > /dev/null
 
-  * report the named settings 0, 0.45, 0.9, 1.35 and 1.8 V
-  if $k = 9*$named
-    if width > 0
-      echo w{$named}_ps = $&width
-    else
-      echo w{$named}_ps not measured, P stayed below half supply
+  * edge pair on the falling clock edge
+  let x_rise = -1
+  let y_fall = -1
+  let x_rise10 = -1
+  let x_rise90 = -1
+  let y_fall90 = -1
+  let y_fall10 = -1
+  meas tran x_rise when v(xcore.x)=$&half rise=1 from=55n to=62n > /dev/null
+  meas tran y_fall when v(xcore.y)=$&half fall=1 from=55n to=62n > /dev/null
+  meas tran x_rise10 when v(xcore.x)=$&low rise=1 from=55n to=62n > /dev/null
+  meas tran x_rise90 when v(xcore.x)=$&high rise=1 from=55n to=62n > /dev/null
+  meas tran y_fall90 when v(xcore.y)=$&high fall=1 from=55n to=62n > /dev/null
+  meas tran y_fall10 when v(xcore.y)=$&low fall=1 from=55n to=62n > /dev/null
+
+  let rising_ok = x_fall gt 0 and y_rise gt 0 and x_fall90 gt 0 and x_fall10 gt x_fall90 and y_rise10 gt 0 and y_rise90 gt y_rise10
+  if rising_ok
+    let w = 1e12*(y_rise - x_fall)
+    let x_fall_time = 1e12*(x_fall10 - x_fall90)
+    let y_rise_time = 1e12*(y_rise90 - y_rise10)
+    echo w_s{$&k}_ps = $&w
+    echo x_fall_s{$&k}_ps = $&x_fall_time
+    echo y_rise_s{$&k}_ps = $&y_rise_time
+    let edge_max = max(edge_max, max(x_fall_time, y_rise_time))
+    let w_min = min(w_min, w)
+    let w_max = max(w_max, w)
+    if w_last gt -1
+      let w_step_min = min(w_step_min, w - w_last)
     end
-    let next = $named + 1
-    set named = "$&next"
+    let w_last = w
+  else
+    echo setting {$&k}: edge pair on the rising clock edge not measured
+    let failures = failures + 1
   end
 
-  * track the change against the setting 100 mV lower, counting no pulse as 0 ps
-  if $width_2 >= 0
-    let step = width - $width_2
-    if step > $step_high
-      set step_high = "$&step"
-    end
-    if step < $step_low
-      set step_low = "$&step"
-    end
-  end
-  set width_2 = $width_1
-  set width_1 = "$&width"
-
-  * check the P peak over the useful band and above
-  meas tran peak max v(p) from=2n to=10n > /dev/null
-  let peak_pct = 100*peak/supply
-  if width >= 80 & peak_pct < $peak_low
-    set peak_low = "$&peak_pct"
+  let falling_ok = x_rise gt 0 and y_fall gt 0 and x_rise10 gt 0 and x_rise90 gt x_rise10 and y_fall90 gt 0 and y_fall10 gt y_fall90
+  if falling_ok
+    let order = 1e12*(y_fall - x_rise)
+    let x_rise_time = 1e12*(x_rise90 - x_rise10)
+    let y_fall_time = 1e12*(y_fall10 - y_fall90)
+    echo falling_order_s{$&k}_ps = $&order
+    echo x_rise_s{$&k}_ps = $&x_rise_time
+    echo y_fall_s{$&k}_ps = $&y_fall_time
+    let order_min = min(order_min, order)
+  else
+    echo setting {$&k}: edge pair on the falling clock edge not measured
+    let failures = failures + 1
   end
 
-  * measure the glitch on the edge that fires no pulse
-  meas tran bump max v(p) from=52n to=70n > /dev/null
-  let bump_mv = 1000*bump
-  if bump_mv > $glitch
-    set glitch = "$&bump_mv"
-  end
-
-  let next = $k + 1
-  set k = "$&next"
+  let k = k + 1
 end
 
-echo w_step_max_ps = $step_high
-echo w_step_min_ps = $step_low
-echo p_peak_min_pct = $peak_low
-echo glitch_mv = $glitch
-
-* measure the widest pulse and the P edges at VCTRL = VDD
-echo running VCTRL = VDD
-alter VCTRL dc = $&supply
-run
-meas tran supply find v(vddv) at=1n > /dev/null
-let half = supply/2
-let low = supply/10
-let high = 0.9*supply
-let start = -1
-let stop = -1
-let rise_low = -1
-let rise_high = -1
-let fall_high = -1
-let fall_low = -1
-meas tran start when v(p)=$&half rise=1 > /dev/null
-meas tran stop when v(p)=$&half fall=1 > /dev/null
-meas tran rise_low when v(p)=$&low rise=1 > /dev/null
-meas tran rise_high when v(p)=$&high rise=1 > /dev/null
-meas tran fall_high when v(p)=$&high fall=1 > /dev/null
-meas tran fall_low when v(p)=$&low fall=1 > /dev/null
-if start > 0 & stop > start
-  let w_vdd_ps = (stop - start)*1e12
-  print w_vdd_ps
+* worst over the sweep, given only when every setting measured
+echo measure_failures = $&failures
+if failures eq 0
+  echo edge_max_ps = $&edge_max
+  echo w_min_ps = $&w_min
+  echo w_max_ps = $&w_max
+  echo w_step_min_ps = $&w_step_min
+  echo falling_order_min_ps = $&order_min
+else
+  echo no worst figures, because $&failures measures failed
 end
-if rise_low > 0 & rise_high > rise_low
-  let p_rise_ps = (rise_high - rise_low)*1e12
-  print p_rise_ps
-end
-if fall_high > 0 & fall_low > fall_high
-  let p_fall_ps = (fall_low - fall_high)*1e12
-  print p_fall_ps
-end
-
-* integrate the energy of both delay cells and the former over one period
-meas tran charge integ i(VDDV) from=1n to=101n > /dev/null
-let energy_pj = -charge*supply*1e12
-print energy_pj
 .endc
 
 .end

@@ -6,7 +6,11 @@ VSUP vdd 0 {vdd}
 VEN en_source 0 pulse(0 {vdd} 2n 100p 100p 1u 2u)
 REN en_source en 1k
 
-XHEADER vdd en vddv vddp vddn 0 power_header
+* VCTRL at half supply through 10 kohm, onto the header's decoupling
+VCTRL ctrl_source 0 {vdd/2}
+RCTRL ctrl_source vctrl 10k
+
+XHEADER vdd en vctrl vddv vddp vddn 0 power_header
 
 * rails start discharged
 .ic v(vddv)=0 v(vddp)=0 v(vddn)=0
@@ -39,6 +43,7 @@ XNN4 drvn drvn_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XCN drvn loadn sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 RLN loadn 0 50
 
+.options trtol=1 reltol=1e-4
 .tran 1p 50n 0 2p
 
 .control

@@ -6,7 +6,11 @@ VSUP vdd 0 {vdd}
 VEN en_source 0 0
 REN en_source en 1k
 
-XHEADER vdd en vddv vddp vddn 0 power_header
+* VCTRL at half supply through 10 kohm, onto the header's decoupling
+VCTRL ctrl_source 0 {vdd/2}
+RCTRL ctrl_source vctrl 10k
+
+XHEADER vdd en vctrl vddv vddp vddn 0 power_header
 
 * idle driver last stages on VDDP and VDDN, inputs low
 RIDLEP drvp_in 0 50
@@ -35,11 +39,13 @@ RLN loadn 0 50
 * second header with its rails shorted to VSS, the leakage bound for any core load
 VSUPB vddb 0 {vdd}
 VENB en_b 0 0
-XBOUND vddb en_b vddv_b vddp_b vddn_b 0 power_header
+RCTRLB ctrl_source vctrl_b 10k
+XBOUND vddb en_b vctrl_b vddv_b vddp_b vddn_b 0 power_header
 VSHORTV vddv_b 0 0
 VSHORTP vddp_b 0 0
 VSHORTN vddn_b 0 0
 
+.options trtol=1 reltol=1e-4
 .tran 1n 2u 0 1n
 
 .control

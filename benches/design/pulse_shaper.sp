@@ -1,87 +1,160 @@
-pulse shaper bench
-.include spice/output_driver.spice
+lorimp pulse shaper testbench
+.include spice/clock_receiver.spice
+.include spice/delay_cell.spice
+.include spice/impulse_former.spice
+.include spice/bpsk_modulator.spice
+.include spice/output_driver_p.spice
+.include spice/output_driver_n.spice
 .include spice/pulse_shaper.spice
-
-* Pulse schedule. At tt the source widths give a 50% width of about 200 ps at both driver inputs.
-.param wp200=280p wn200=230p edge=20p
-.param tp=2n tn=7n
+.include spice/tx_core.spice
+.csparam supply = {vdd}
 
 * supplies
 VDDV vddv 0 {vdd}
 VDDP vddp 0 {vdd}
 VDDN vddn 0 {vdd}
 
-* P branch stand-in input, rests low
-VSP srcp 0 PWL(0 0 {tp} 0 {tp+edge} {vdd} {tp+wp200} {vdd} {tp+wp200+edge} 0)
-RSP srcp ap 50
-XPN1 bp ap 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPP1 bp ap vddv vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPN2 cp bp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPP2 cp bp vddv vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPN3 cp vddv inp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPP3 cp 0 inp vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clock through 50 ohm, one rising edge at 2 ns
+VCLK clock_source 0 PULSE(0 {vdd} 2n 200p 200p 49.8n 100n)
+RCLK clock_source clk 50
 
-* N branch stand-in input, rests high
-VSN srcn 0 PWL(0 {vdd} {tn} {vdd} {tn+edge} 0 {tn+wn200} 0 {tn+wn200+edge} {vdd})
-RSN srcn an 50
-XNN1 bn an 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNP1 bn an vddv vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNN2 cn bn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNP2 cn bn vddv vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNN3 cn vddv inn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNP3 cn 0 inn vddv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* DATA is altered between runs to pick the branch
+VDATA data_source 0 dc {vdd}
+RDATA data_source data 1k
+VEN en_source 0 {vdd}
+REN en_source en 1k
 
-* drivers, shaper and antenna load
-XDP inp drvp vddp 0 output_driver
-XDN inn drvn vddn 0 output_driver
-XS drvp drvn out 0 pulse_shaper
+* VCTRL through 10 kohm onto the header's 5.4 pF of decoupling
+VCTRL ctrl_source 0 dc 0
+RCTRL ctrl_source vctrl 10k
+XCV1 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV3 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* real drivers into the shaper and antenna load
+Xcore clk data en vctrl drvp drvn vddv vddp vddn 0 tx_core
+Xshaper drvp drvn out 0 pulse_shaper
 RL out 0 50
 CL out 0 150f
 
-.save v(inp) v(inn) v(out) v(vddp)
-.tran 1p 12n 0 2p
+.options trtol=1 reltol=1e-4
+.tran 1p 7n 0 5p
 
 .control
 set num_threads=1
-run
+save out
 
-* input widths at the drivers
-let vsup = v(vddp)[10]
-let v50 = 0.5*vsup
-meas tran w_p trig v(inp) val=$&v50 rise=1 td=1.9n targ v(inp) val=$&v50 fall=1 td=1.9n
-meas tran w_n trig v(inn) val=$&v50 fall=1 td=6.9n targ v(inn) val=$&v50 rise=1 td=6.9n
-let win_p_ps = w_p*1e12
-let win_n_ps = w_n*1e12
-print win_p_ps win_n_ps
+let vdd = const.supply
+let failures = 0
+let third_max = 0
+let steps = 10
 
-* lobes of the P pulse: positive, negative, then whatever follows the second zero crossing
-let out = v(out)
-let mag = abs(out)
-let t0 = 1.9e-9
-let t1 = 6.5e-9
-let window = (time gt t0)*(time lt t1)
-meas tran hi_p max v(out) from=$&t0 to=$&t1
-meas tran lo_p min v(out) from=$&t0 to=$&t1
-let t_second = vecmin(time + (1 - (out lt 0.99*lo_p)*window))
-let t_cross = vecmin(time + (1 - (out gt 0)*(time gt t_second)*window))
-let tail_p = vecmax(mag*(time gt t_cross)*window)
-let peak_p = (abs(hi_p) + abs(lo_p) + abs(abs(hi_p) - abs(lo_p)))/2
-let third_lobe_p_pct = 100*tail_p/peak_p
+foreach data 1 0
+  if $data eq 1
+    set branch = p
+    alter VDATA dc = $&vdd
+  else
+    set branch = n
+    alter VDATA dc = 0
+  end
+  foreach target 210 260
 
-* lobes of the N pulse: negative, positive, then the rest
-let t0 = 6.9e-9
-let t1 = 11.5e-9
-let window = (time gt t0)*(time lt t1)
-meas tran hi_n max v(out) from=$&t0 to=$&t1
-meas tran lo_n min v(out) from=$&t0 to=$&t1
-let t_second = vecmin(time + (1 - (out gt 0.99*hi_n)*window))
-let t_cross = vecmin(time + (1 - (out lt 0)*(time gt t_second)*window))
-let tail_n = vecmax(mag*(time gt t_cross)*window)
-let peak_n = (abs(hi_n) + abs(lo_n) + abs(abs(hi_n) - abs(lo_n)))/2
-let third_lobe_n_pct = 100*tail_n/peak_n
+    * bisect VCTRL for the target duration, then measure at the last point
+    let lower = 0
+    let upper = vdd
+    let step = 0
+    while step le steps
+      if step lt steps
+        let setting = (lower + upper)/2
+      end
+      alter VCTRL dc = $&setting
+      run
+      let hi = 0
+      let lo = 0
+      meas tran hi max v(out) from=2n to=7n > /dev/null
+      meas tran lo min v(out) from=2n to=7n > /dev/null
+      let peak = max(hi, -lo)
+      let level = 0.1*peak
+      let edge = -level
+      let first_high = -1
+      let first_low = -1
+      let last_high = -1
+      let last_low = -1
+      if hi gt level
+        meas tran first_high when v(out)=$&level cross=1 from=2n to=7n > /dev/null
+      end
+      if lo lt edge
+        meas tran first_low when v(out)=$&edge cross=1 from=2n to=7n > /dev/null
+      end
+      if hi gt level
+        meas tran last_high when v(out)=$&level cross=last from=2n to=7n > /dev/null
+      end
+      if lo lt edge
+        meas tran last_low when v(out)=$&edge cross=last from=2n to=7n > /dev/null
+      end
+      let first = min(first_high, first_low)
+      let last = max(last_high, last_low)
+      let duration = 0
+      if peak gt 0.005 and first gt 0 and last gt first
+        let duration = 1e12*(last - first)
+      end
+      if step lt steps
+        if duration lt $target
+          let lower = setting
+        else
+          let upper = setting
+        end
+      end
+      let step = step + 1
+    end
 
-print third_lobe_p_pct third_lobe_n_pct
-let third_lobe_pct = (third_lobe_p_pct + third_lobe_n_pct + abs(third_lobe_p_pct - third_lobe_n_pct))/2
-print third_lobe_pct
+    * third lobe, everything past the zero crossing after the second lobe peak
+    let second_time = -1
+    let crossing = -1
+    let tail = 0
+    let after = 0
+    if $data eq 1
+      meas tran second_time min_at v(out) from=2n to=7n > /dev/null
+      meas tran after max v(out) from=$&second_time to=7n > /dev/null
+      if after gt 0
+        meas tran crossing when v(out)=0 rise=1 from=$&second_time to=7n > /dev/null
+        meas tran tail max v(out) from=$&crossing to=7n > /dev/null
+      end
+    else
+      meas tran second_time max_at v(out) from=2n to=7n > /dev/null
+      meas tran after min v(out) from=$&second_time to=7n > /dev/null
+      if after lt 0
+        meas tran crossing when v(out)=0 fall=1 from=$&second_time to=7n > /dev/null
+        meas tran tail min v(out) from=$&crossing to=7n > /dev/null
+      end
+    end
+
+    * a tail that never crosses zero leaves no third lobe
+    if second_time gt 0 and crossing lt 0
+      let crossing = 7e-9
+      let tail = 0
+    end
+    let vctrl_mv = 1000*setting
+    echo vctrl_{$branch}{$target}_mv = $&vctrl_mv
+    if abs(duration - $target) lt 3 and second_time gt 0 and crossing gt second_time
+      let third = 100*abs(tail)/peak
+      echo duration_{$branch}{$target}_ps = $&duration
+      echo third_lobe_{$branch}{$target}_pct = $&third
+      let third_max = max(third_max, third)
+    else
+      echo {$branch}{$target}: duration of $target ps not reached, nearest $&duration ps, or no third lobe measured
+      let failures = failures + 1
+    end
+    destroy all
+  end
+end
+
+echo measure_failures = $&failures
+if failures eq 0
+  echo third_lobe_max_pct = $&third_max
+else
+  echo no worst figure, because $&failures measures failed
+end
 .endc
+
 .end

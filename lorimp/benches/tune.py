@@ -6,10 +6,8 @@ import sys
 import numpy as np
 
 from lorimp import measure
-from lorimp.bench import Setting, SimulationError, run
+from lorimp.bench import FIRST_EDGE, PERIOD, Setting, SimulationError, grid_lines, run
 
-PERIOD = 100e-9
-FIRST_EDGE = 50e-9
 WINDOW = 4e-9
 TARGETS = (210e-12, 235e-12, 260e-12)
 TOLERANCE = 1e-12
@@ -21,21 +19,12 @@ def edge(index):
     return FIRST_EDGE + index * PERIOD
 
 
-def stimulus(settings, vdd):
-    """DATA and VCTRL sources: a warm-up, a positive and a negative pulse for each setting."""
-    data, vctrl = [(0.0, vdd)], [(0.0, settings[0])]
-    level = 1.0
-    for number, value in enumerate(settings):
-        for offset, bit in enumerate((1, 1, 0)):
-            index = 3 * number + offset
-            change = edge(index) - PERIOD / 2
-            if offset == 0 and number > 0:
-                vctrl += [(change, vctrl[-1][1]), (change + 1e-9, value)]
-            if bit != level:
-                data += [(change, data[-1][1]), (change + 100e-12, bit * vdd)]
-                level = bit
-    stop = edge(3 * len(settings) - 1) + WINDOW + 1e-9
-    return [f"Vdata datasource 0 PWL({pwl(data)})", f"Vvctrl vctrlsource 0 PWL({pwl(vctrl)})"], stop
+def stimulus(vdd):
+    """DATA for one setting: a warm-up and a positive pulse, then a negative one."""
+    # DATA changes in the middle of the low clock half, a quarter period ahead of the edge
+    change = edge(2) - PERIOD / 4
+    data = [(0.0, vdd), (change, vdd), (change + 100e-12, 0.0)]
+    return f"Vdata datasource 0 PWL({pwl(data)})"
 
 
 def pwl(pairs):
@@ -43,25 +32,41 @@ def pwl(pairs):
 
 
 def simulate(setting, name, settings):
-    """Run one transient over the settings and measure each pulse."""
-    sources, stop = stimulus(settings, setting.vdd)
-    trace_name = f"{name}.txt"
+    """Run one transient for each setting and measure its two pulses."""
+    # Each setting starts from its own operating point, so VCTRL has settled through
+    # 10 kohm and its decoupling. A step between settings in one transient would
+    # still be settling at the first pulse and bias its duration against the second.
+    stop = edge(2) + WINDOW + 1e-9
+    # write 12 digits, because fewer repeat time values near the grid's breakpoints
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "save v(out)", f"tran 1p {stop:.6g} 0 50p", f"wrdata {trace_name} v(out)", ".endc"]
+               "set numdgt=12", "save v(out)"]
+    for number, value in enumerate(settings):
+        control += [f"alter vvctrl dc = {value:.6g}", f"tran 1p {stop:.6g} 0 50p",
+                    f"wrdata {trace_name(name, number)} v(out)", "destroy all"]
+    control.append(".endc")
+    sources = [stimulus(setting.vdd), f"Vvctrl vctrlsource 0 dc {settings[0]:.6g}", *grid_lines()]
+
+    # remove old traces so that a run that writes none cannot pass on them
+    for number in range(len(settings)):
+        (setting.folder / trace_name(name, number)).unlink(missing_ok=True)
     run(setting, name, "benches/tune.sp", sources + control)
-    trace = measure.read_trace(setting.folder / trace_name)
-    time, out = trace["time"], trace["v(out)"]
     results = []
     for number, value in enumerate(settings):
+        trace = measure.read_trace(setting.folder / trace_name(name, number))
+        time, out = trace["time"], trace["v(out)"]
         pulses = {}
         for offset, sign in ((1, 1), (2, -1)):
-            start = edge(3 * number + offset)
+            start = edge(offset)
             pulses[sign] = pulse_figures(time, out, start, start + WINDOW, sign)
         valid = pulses[1] is not None and pulses[-1] is not None
         if not valid:
             print(f"VCTRL {value:.3f} V: no full pulse of both polarities", flush=True)
         results.append({"vctrl": value, "positive": pulses[1], "negative": pulses[-1], "valid": valid})
     return results
+
+
+def trace_name(name, number):
+    return f"{name}_{number + 1}.txt"
 
 
 def pulse_figures(time, out, start, stop, sign):
@@ -78,6 +83,8 @@ def pulse_figures(time, out, start, stop, sign):
             "zero": zero_crossing(time, out, start, stop) - start,
             "peak": measure.spectral_peak(time, out, start, stop),
         }
+    except measure.ResolutionError:
+        raise
     except measure.TraceError:
         return None
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from lorimp import measure
 
-FIRST_EDGE = 25e-9
+FIRST_EDGE = 50e-9
 PERIOD = 100e-9
 WINDOW = 4e-9
 RAILS_LIMIT_MV = 50.0
