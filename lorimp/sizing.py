@@ -92,6 +92,27 @@ def inverter_table():
     return rows
 
 
+def capacitance_table():
+    """MOS capacitor in inversion and cap_mim_m3_1, per square micron, from a charge ramp."""
+    body = "\n".join([
+        "XMC s vdd s 0 sky130_fd_pr__nfet_01v8 w=10 l=10",
+        "XCM m 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "VDD vdd 0 {vdd}", "Vs s 0 PWL(0 0 1n 0.5)", "Vm m 0 PWL(0 0 1n 0.5)",
+        ".tran 1p 1n 0 10p", ".control", "set num_threads=1", "run",
+        "meas tran mos_a avg i(Vs) from=0.2n to=0.8n",
+        "meas tran mim_a avg i(Vm) from=0.2n to=0.8n",
+        "let mos_ff = abs(mos_a) / 0.5e9 / 100 * 1e15",
+        "let mim_ff = abs(mim_a) / 0.5e9 / 100 * 1e15",
+        "print mos_ff mim_ff", ".endc"])
+    folder = ngspice("capacitance", "tt", body)
+    log = (folder / "tt.log").read_text().splitlines()
+    values = {line.split("=")[0].strip(): float(line.split("=")[1].split()[0])
+              for line in log if line.startswith(("mos_ff", "mim_ff")) and "=" in line}
+    if set(values) != {"mos_ff", "mim_ff"}:
+        raise RuntimeError(f"capacitance table: read {sorted(values)}")
+    return [("nfet_01v8 in inversion", values["mos_ff"]), ("cap_mim_m3_1", values["mim_ff"])]
+
+
 def write(name, columns, rows):
     path = TABLES / f"{name}.csv"
     path.write_text(",".join(columns) + "\n" + "".join(",".join(f"{v:.6g}" if isinstance(v, float)
@@ -110,6 +131,8 @@ def build():
     write("gm_id", ("vgs_v", "id_ua_per_um", "gm_id_per_v"), gm_id_table())
     print("inverter table at tt", flush=True)
     write("inverter", ("p_n_ratio", "rise_ps", "fall_ps"), inverter_table())
+    print("capacitance table at tt", flush=True)
+    write("capacitance", ("device", "ff_per_um2"), capacitance_table())
 
 
 def read(name):
@@ -150,16 +173,18 @@ def sizes():
     rows.append(("inverters", "p/n ratio", f"{round(ratio * 2) / 2:g}",
                  f"rise equals fall at {ratio:.2f} into a fan-out of four"))
 
-    # driver last stage: 25 ps edge into the shaper cap, drain and wiring
-    load = 0.10e-12 + 0.07e-12 + 0.01e-12
-    current = load * 0.8 * vdd / 25e-12
+    # output gate: the stacked pair carries the opening edge into the shaper cap
+    density = {row["device"]: float(row["ff_per_um2"]) for row in read("capacitance")}
+    coupling = 8 * 8 * density["cap_mim_m3_1"] * 1e-15
+    load = coupling + 0.09e-12 + 0.01e-12
+    current = load * 0.8 * vdd / 35e-12
     idsat_n = value(typical, "idsat_ua_per_um", kind="nfet", l_um="0.15") * 1e-6
     idsat_p = value(typical, "idsat_ua_per_um", kind="pfet", l_um="0.15") * 1e-6
-    width_n = 4 * round(current / idsat_n / 4)
-    rows.append(("output_driver", "last stage n", f"{width_n} um",
-                 f"{current * 1e3:.1f} mA for a 25 ps edge into {load * 1e15:.0f} fF"))
-    rows.append(("output_driver", "last stage p", f"{4 * round(width_n * idsat_n / idsat_p / 4)} um",
-                 f"equal saturation current, p/n {idsat_n / idsat_p:.2f}"))
+    stack = 10 * round(2 * current / idsat_p / 10)
+    rows.append(("output_driver", "NOR pull-up stack", f"2 x {stack} um",
+                 f"{current * 1e3:.1f} mA for a 35 ps edge into {load * 1e15:.0f} fF through two in series"))
+    rows.append(("output_driver", "NAND pull-down stack", f"2 x {2 * round(stack * idsat_p / idsat_n / 2)} um",
+                 f"the dual of the NOR stack at p/n {idsat_n / idsat_p:.2f}"))
 
     # header: leakage picks the length, on-resistance the width
     limit = 0.06e-6
@@ -180,6 +205,28 @@ def sizes():
     units = int(np.ceil(charge / (0.03 * vdd) / 1.8e-12))
     rows.append(("power_header", "driver rail decoupling", f"{units} x 30 um square",
                  f"{charge * 1e12:.0f} pC pulse droops under 3%"))
+
+    # output pole, in every duration and amplitude estimate
+    node = 2 * coupling + 150e-15 + 10e-15
+    pole = 50 * node
+    rows.append(("pulse_shaper", "output pole", f"{pole * 1e12:.0f} ps",
+                 f"50 ohm with both {coupling * 1e15:.0f} fF coupling caps, pad and wiring ({node * 1e15:.0f} fF)"))
+    for width, edge in ((60e-12, 40e-12), (110e-12, 75e-12)):
+        sigma = np.hypot(edge / 2.56, pole)
+        estimate = width + 2 * np.sqrt(2 * np.log(10)) * sigma
+        peak = coupling * 0.8 * vdd / edge * 50 * (edge / 2.56) / sigma
+        rows.append(("pulse_shaper", f"pulse, W {width * 1e12:.0f} ps", f"{estimate * 1e12:.0f} ps",
+                     f"{edge * 1e12:.0f} ps edges widened by the pole, lobes near {2 * peak * 1e3:.0f} mV peak to peak"))
+
+    # tuned nodes: each active one swings once a period at VCTRL = VDD
+    fixed = (60 + 22) * 1.0e-15 + (10 + 26 + 8) * 0.7e-15
+    switched = 4 * 4 * density["nfet_01v8 in inversion"] * 1e-15
+    held = 0.7 * vdd
+    charge = fixed * vdd + switched * held
+    rows.append(("output_driver", "tuned node charge", f"{charge * 1e12:.2f} pC",
+                 f"{fixed * 1e15:.0f} fF fixed and {switched * 1e15:.0f} fF switched up to {held:.2f} V"))
+    rows.append(("output_driver", "tuned nodes, energy", f"{4 * charge * vdd * 1e12:.1f} pJ",
+                 "four tuned nodes of the active driver a pulse, idle driver still"))
 
     # delay cell switch: where a 1.8 V nfet starts to conduct
     table = read("gm_id")
