@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, against the specification alone, and the faults found were fixed in the plan. A second reading of the plan added cases S1 to S3, and the first circuit added S4. The table keeps each failing case, its severity, the fix and the bench or run that covers it. A cover marked *not built yet* stands in ``signoff/pending``.
+The plan was reviewed before design work started, against the specification alone, and the faults found were fixed in the plan. A second reading of the plan added cases S1 to S3, and the first circuit added S4. S1 and S4 could not be fixed within the first plan, so the impulse is now formed in the output stage from two steered edges, and that second plan was reviewed again (cases V1 to V5). The table keeps each failing case, its severity, the fix and the bench or run that covers it. A cover marked *not built yet* stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan was reviewed before design work started, against the specification alon
    * - S1
      - With a fast driver, OUT is two narrow lobes W apart. At 260 ps and a 35 ps edge the spectrum peaks near 2.5 GHz, below the band, while duration, amplitude and polarity all pass. A model that fits a monocycle to the duration hides this.
      - high
-     - Not fixed yet. A slew-limited last stage would make the lobe width follow W, but it needs pulses of 55 to 80 ps that the steering path cannot carry (case S4). The shaper cap and the W range put the band just above the propagation limit, where the lobes partly overlap. At tt the peak is 4.1 GHz at 210 ps and 3.0 GHz at 260 ps (``signoff run``, schematic).
+     - The second plan forms the pulse in the output gate, with VCTRL-tuned stages that slow its edges as W grows. The tuning acts only on the part of the swing below VCTRL less a threshold, so in the band the edges grow more slowly than W. At tt the 260 ps pulse peaks at 2.98 to 3.05 GHz (tune bench, schematic), still under 3.1 GHz. The design notes keep three attempts.
      - Rows spectral_peak_low and spectral_peak_high (spectral peak of the 210, 235 and 260 ps pulses, both polarities, every corner). spectral_peak_low is pending.
    * - S2
      - At ss a VCTRL step can move the duration by more than the 50 ps band, so no simulated pulse lies in 210 to 260 ps while duration_short and duration_long pass and the band figures come from pulses outside the band.
@@ -80,5 +80,30 @@ The plan was reviewed before design work started, against the specification alon
    * - S4
      - The impulse travels as a pulse through the buffer, the pass-gate multiplexer and the driver. On the tune bench at tt (schematic) a pulse under about 140 ps at P died on the way, and the corner factors put the limit near twice that at ss. With W at 28 ps for VCTRL = 0, VCTRL below 1.35 V gave no output at all at tt.
      - high
-     - The delay stage on the tunable path is three inverters, so W starts near 120 ps at tt. The band sits just above the limit at tt and ff. At ss the shortest full pulse is 347 ps (ss_cold, ``signoff run``), so the short end, the band search and the band figures miss there. Forming the pulse after the steering, from edges that cannot die, is the way out and changes the architecture.
+     - Fixed by the second plan: only full edges travel, and no VCTRL setting loses its pulse at any corner (tune bench, ``settings_without_pulse`` is 0). The shortest pulse is now set by the untuned edges and the window that the N pulse needs, 200 ps at tt and 282 ps at ss_hot, so duration_short and band_reach are still missed at ss (design notes).
      - Tune bench (``settings_without_pulse``, ``band_miss_ps``), rows duration_short and band_reach.
+   * - V1
+     - A native-switched capacitor delays a rising crossing of the next stage's threshold by a different amount than a falling one. With tuned stages only at the output gate inputs, the P window would grow by what the N window loses, tens of picoseconds near VCTRL = 0.9 V, and the falling-edge order could be lost.
+     - high
+     - Each of the four paths into the output gates passes one tuned rising and one tuned falling edge. A scaled first stage did not cancel (design notes), so both tuned stages are equal, the first one drives a replica of the output gate, and a buffer pair drives the second.
+     - ``benches/design/output_driver.sp`` (W_P - W_N, skew, falling-edge order over the VCTRL sweep), bpsk bench (falling-edge pulses), rows width_difference, skew, polarity_match and their mismatch rows.
+   * - V2
+     - OUT sees 50 ohm with both coupling caps and the pad, a pole of about 21 ps that does not scale with the corner. A short end sized without it measures 30 to 45 ps longer at OUT.
+     - high
+     - Every duration and amplitude is measured at OUT. ``lorimp/sizing.py`` carries the pole in its estimates.
+     - Rows duration_short and amplitude at every corner, ``make sizes``.
+   * - V3
+     - Every tuned node swings once a period. Tuned stages on both branches would draw 6 to 9 pJ at VCTRL = VDD before crowbar.
+     - medium
+     - Both edges of a branch are steered and the idle branch is clamped whole, so only the active driver's four tuned nodes swing. ``lorimp/sizing.py`` estimates their charge.
+     - energy row at VCTRL = VDD (10.2 pJ at tt on the schematic), bpsk bench with DATA changed in both clock halves.
+   * - V4
+     - The overdamped output network's third lobe is the inductor's L/R tail, about 7% of peak at 22 nH for the 260 ps pulse.
+     - medium
+     - The shunt is 33 nH with 82.9 ohm in series (Q = 10 at 4 GHz).
+     - ``benches/design/pulse_shaper.sp`` (third lobe at both ends of the band, at most 2.3% at tt), duration rows.
+   * - V5
+     - A VCTRL search for every mismatch sample at every corner may take CI past 30 minutes on 8 cores.
+     - medium
+     - Kept as a budget. The CI time of every landing is recorded with it.
+     - CI run time in the landing notes.

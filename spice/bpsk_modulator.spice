@@ -51,17 +51,4 @@ XMPYN1 YN SELNB MYN VDDV sky130_fd_pr__pfet_01v8 w=23 l=0.15 ad=6.67 as=6.67 pd=
 XMPYN2 MYN YD VDDV VDDV sky130_fd_pr__pfet_01v8 w=23 l=0.15 ad=6.67 as=6.67 pd=46.58 ps=46.58
 XMNYN1 YN YD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNYN2 YN SELNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* wiring
-CwXB XB VSS 2f
-CwXD XD VSS 2f
-CwYB YB VSS 2f
-CwYD YD VSS 2f
-CwXP XP VSS 2f
-CwYP YP VSS 2f
-CwXN XN VSS 2f
-CwYN YN VSS 2f
-CwSELP SELP VSS 3f
-CwSELPB SELPB VSS 3f
-CwSELNB SELNB VSS 3f
 .ends bpsk_modulator

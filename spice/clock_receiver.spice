@@ -15,10 +15,4 @@ XMNT CKT N2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMPT CKT N2 VDDV VDDV sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNR CKR N2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPR CKR N2 VDDV VDDV sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* wire loads
-Cw1 N1 VSS 1f
-Cw2 N2 VSS 3f
-Cw3 CKT VSS 3f
-Cw4 CKR VSS 3f
 .ends clock_receiver

@@ -16,9 +16,4 @@ XMPY Y BT VDDV VDDV sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 * Keep the pull-down weak: Y falls only on the falling CLK edge, and falling late
 * keeps X ahead of Y there, so neither output gate fires.
 XMNY Y BT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* wiring
-CwX X VSS 2f
-CwBT BT VSS 1f
-CwY Y VSS 2f
 .ends impulse_former

@@ -50,17 +50,4 @@ XMNGY MG YG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58
 XMNGX DRVN XG MG VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XMPGX DRVN XG VDDN VDDN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMPGY DRVN YG VDDN VDDN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-
-* wiring
-CwXA XA VSS 2f
-CwYA YA VSS 2f
-CwXB XB VSS 2f
-CwYB YB VSS 2f
-CwXC XC VSS 2f
-CwYC YC VSS 2f
-CwXG XG VSS 2f
-CwYG YG VSS 2f
-CwMG MG VSS 2f
-CwMRX MRX VSS 2f
-CwMRY MRY VSS 2f
 .ends output_driver_n
