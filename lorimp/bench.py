@@ -52,21 +52,27 @@ class Setting:
         return [f".include {self.folder / 'header.spice'}", f".include {path}"]
 
 
-def grid_lines():
-    """A source whose breakpoints place a time point every 5 ps after each rising CLK edge."""
+def grid_lines(edges=None, span=GRID_SPAN):
+    """A source whose breakpoints place a time point every 5 ps after each rising CLK edge.
+
+    With edges given, the points follow those edges only; otherwise they repeat every
+    clock period.
+    """
     # The truncation error control leaves up to 16 ps between the saved points on the
     # slow tail of a long pulse at ss, and the measurements refuse more than 5 ps.
-    # PWL breakpoints force the points, and r=0 repeats them every clock period.
+    # PWL breakpoints force the points.
+    count = round((span[1] - span[0]) / GRID_STEP)
     points = ["0 0"]
-    count = round((GRID_SPAN[1] - GRID_SPAN[0]) / GRID_STEP)
-    for index in range(count + 1):
-        moment = FIRST_EDGE + GRID_SPAN[0] + index * GRID_STEP
-        points.append(f"{moment * 1e9:.3f}n 0")
-    points.append(f"{PERIOD * 1e9:.0f}n 0")
+    for edge in (edges or [FIRST_EDGE]):
+        for index in range(count + 1):
+            moment = edge + span[0] + index * GRID_STEP
+            points.append(f"{moment * 1e9:.3f}n 0")
+    if not edges:
+        points.append(f"{PERIOD * 1e9:.0f}n 0")
     lines = []
     for index in range(0, len(points), 16):
         lines.append(("Vgrid grid 0 PWL(" if index == 0 else "+ ") + " ".join(points[index:index + 16]))
-    lines[-1] += ") r=0"
+    lines[-1] += ")" if edges else ") r=0"
     return lines + ["Rgrid grid 0 1k"]
 
 

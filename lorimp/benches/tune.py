@@ -41,10 +41,13 @@ def simulate(setting, name, settings):
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "set numdgt=12", "save v(out)"]
     for number, value in enumerate(settings):
-        control += [f"alter vvctrl dc = {value:.6g}", f"tran 1p {stop:.6g} 0 50p",
+        control += [f"alter vvctrl dc = {value:.6g}", f"tran 1p {stop:.6g} 0 500p",
                     f"wrdata {trace_name(name, number)} v(out)", "destroy all"]
     control.append(".endc")
-    sources = [stimulus(setting.vdd), f"Vvctrl vctrlsource 0 dc {settings[0]:.6g}", *grid_lines()]
+    # The grid forces 5 ps points over both measured pulses, so the maximum step only
+    # paces the quiet stretches. Halving it to 250 ps moved no figure by 0.05 ps.
+    grid = grid_lines(edges=[edge(1), edge(2)], span=(0.3e-9, 2.8e-9))
+    sources = [stimulus(setting.vdd), f"Vvctrl vctrlsource 0 dc {settings[0]:.6g}", *grid]
 
     # remove old traces so that a run that writes none cannot pass on them
     for number in range(len(settings)):
