@@ -13,9 +13,10 @@ all: pulse
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
 
-# typical pulse, figures and plot
-pulse: deps
-	$(PYTHON) -m lorimp.pulse --corner $(CORNER)
+# typical pulse of the extracted core, figures and plot
+pulse: deps layout
+	signoff extract signoff/lorimp.toml tx_core
+	$(PYTHON) -m lorimp.pulse --corner $(CORNER) --extracted build/extracted/tx_core.spice
 
 # device and inverter tables, then the sizes they give
 tables:

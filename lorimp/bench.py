@@ -23,8 +23,9 @@ class SimulationError(RuntimeError):
 class Setting:
     """Corner, supply and run folder, from signoff's environment or from arguments."""
 
-    def __init__(self, corner=None, folder=None):
+    def __init__(self, corner=None, folder=None, extracted=None):
         self.signoff = "SIGNOFF_HEADER" in os.environ
+        self.extracted = Path(extracted) if extracted else None
         if self.signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -41,15 +42,26 @@ class Setting:
     def sample(self):
         return bool(self.seed)
 
-    def preamble(self):
-        """Model header and leaf cells for a deck in this setting."""
+    @property
+    def netlist(self):
+        """The cells file that a deck in this setting includes."""
         if self.signoff:
-            return [f".include {os.environ['SIGNOFF_HEADER']}",
-                    f".include {os.environ['SIGNOFF_NETLIST']}"]
-        path = self.folder / "cells.spice"
-        path.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS))
+            return Path(os.environ["SIGNOFF_NETLIST"])
+        return self.folder / "cells.spice"
+
+    def preamble(self):
+        """Model header and cells for a deck in this setting."""
+        if self.signoff:
+            return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {self.netlist}"]
+        if self.extracted:
+            # the extracted core stands in for its blocks, the rest stays schematic
+            text = self.extracted.read_text() + "".join(
+                (ROOT / "spice" / f"{cell}.spice").read_text() for cell in ("power_header", "pulse_shaper"))
+        else:
+            text = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
+        self.netlist.write_text(text)
         (self.folder / "header.spice").write_text(header(self.corner))
-        return [f".include {self.folder / 'header.spice'}", f".include {path}"]
+        return [f".include {self.folder / 'header.spice'}", f".include {self.netlist}"]
 
 
 def grid_lines(edges=None, span=GRID_SPAN):
@@ -112,10 +124,9 @@ def own_copies(lines, netlist):
 def run(setting, name, template, extra, timeout=3600):
     """Write template plus extra lines as deck NAME in the run folder, run it, return figures."""
     lines = (ROOT / template).read_text().splitlines()
-    body = lines[1:]
-    if setting.signoff:
-        body = own_copies(body, os.environ["SIGNOFF_NETLIST"])
-    deck = [lines[0], *setting.preamble(), *absolute_includes(body), *extra, ".end"]
+    preamble = setting.preamble()
+    body = own_copies(lines[1:], setting.netlist)
+    deck = [lines[0], *preamble, *absolute_includes(body), *extra, ".end"]
     deck = [line for line in deck if line.strip().lower() != ".end"] + [".end"]
     path = setting.folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
