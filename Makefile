@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DESIGN := $(wildcard benches/design/*.sp)
 
-.PHONY: all deps pulse tables sizes test unit signoff design tune bpsk energy wake standby jitter layout layout-png clean
+.PHONY: all deps pulse tables sizes test unit signoff design tune bpsk energy wake standby jitter layout layout-png band tune-samples clean
 
 all: pulse
 
@@ -43,6 +43,14 @@ design:
 .PHONY: crossings
 crossings:
 	$(PYTHON) -m lorimp.crossings
+
+# band settings of the nominal circuit at every corner, which the mismatch samples use
+band: layout
+	$(PYTHON) -m lorimp.band
+
+# the full VCTRL search for every mismatch sample, outside CI
+tune-samples: layout
+	LORIMP_SEARCH_SAMPLES=1 signoff sim signoff/lorimp.toml tune --out build/tune_samples
 
 # one row bench at one corner
 tune bpsk energy wake standby jitter:

@@ -37,6 +37,21 @@ The shortest valid pulse is a window of about 80 ps at the output gate inputs wi
 
 Faster untuned edges need stages with a fan-out near 1.2, which with the replica loads would cost about 1.6 times the tuned-node energy, past the 12 pJ row at VCTRL = VDD (11.4 pJ now at tt). duration_short and band_reach are pending at ss.
 
+Extraction lengthened the shortest pulse
+----------------------------------------
+
+The extracted core carries about 1.05 pF of wiring, 20 fF on each tuned node and about 37 fF on each driver input, against 2 to 3 fF of estimated wire load on the schematic. On the tune bench at tt the shortest pulse grew from 200 and 217 ps (schematic, P and N) to 235 and 229 ps (extracted core), past the 210 ps row. The impulse former's last pull-up was widened from 5 to 10 um, which narrows the window at VCTRL = 0. The extracted core then gives 177 and 167 ps at tt, and both polarities stay valid there, while on the schematic a 5.5 um pull-up already gave the N pulse the wrong polarity.
+
+A single row made the drivers' inputs unequal
+---------------------------------------------
+
+The first drawing placed the whole core in one row 311 um long. Its longest tracks (VCTRL 288 um, YN 208 um) left XP and YP at 18.5 and 33.5 fF of wiring. The core is now folded into three rows, with each X and Y pair length-matched, which brings XP and YP to 37.7 and 38.2 fF (C-only extraction). The total wiring stayed near 1.05 pF, because each driver's input pair must reach both ends of the driver.
+
+The extracted core slowed the tune bench
+----------------------------------------
+
+Magic extracts every 5 um finger as a device, so the extracted core has 435 transistors against about 120 in the schematic, and one VCTRL setting of the tune bench took 67 s at tt. The time-point grid now covers only the two measured pulses of each setting, and the maximum step outside them is 500 ps, which gives 32 s with every figure within 0.2 ps and 0.2 mV of the 50 ps run. Halving the maximum step to 250 ps moved no duration by more than 0.01 ps. Fingers of up to 10 um would halve the device count again, but the taller rows added 48 ps of delay and 10 ps of duration at tt, so 5 um fingers are kept.
+
 Unresolved pulses and repeated time points
 ------------------------------------------
 

@@ -65,7 +65,7 @@ The plan was reviewed before design work started, against the specification alon
    * - S1
      - With a fast driver, OUT is two narrow lobes W apart. At 260 ps and a 35 ps edge the spectrum peaks near 2.5 GHz, below the band, while duration, amplitude and polarity all pass. A model that fits a monocycle to the duration hides this.
      - high
-     - The second plan forms the pulse in the output gate, with VCTRL-tuned stages that slow its edges as W grows. The tuning acts only on the part of the swing below VCTRL less a threshold, so in the band the edges grow more slowly than W. At tt the 260 ps pulse peaks at 2.98 to 3.05 GHz (tune bench, schematic), still under 3.1 GHz. The design notes keep three attempts.
+     - The second plan forms the pulse in the output gate, with VCTRL-tuned stages that slow its edges as W grows. The tuning acts only on the part of the swing below VCTRL less a threshold, so in the band the edges grow more slowly than W. On the extracted core the 260 ps pulse peaks at 2.91 GHz at tt and 2.76 to 2.94 GHz at ff (tune bench), still under 3.1 GHz. The design notes keep three attempts.
      - Rows spectral_peak_low and spectral_peak_high (spectral peak of the 210, 235 and 260 ps pulses, both polarities, every corner). spectral_peak_low is pending.
    * - S2
      - At ss a VCTRL step can move the duration by more than the 50 ps band, so no simulated pulse lies in 210 to 260 ps while duration_short and duration_long pass and the band figures come from pulses outside the band.
@@ -80,7 +80,7 @@ The plan was reviewed before design work started, against the specification alon
    * - S4
      - The impulse travels as a pulse through the buffer, the pass-gate multiplexer and the driver. On the tune bench at tt (schematic) a pulse under about 140 ps at P died on the way, and the corner factors put the limit near twice that at ss. With W at 28 ps for VCTRL = 0, VCTRL below 1.35 V gave no output at all at tt.
      - high
-     - Fixed by the second plan: only full edges travel, and no VCTRL setting loses its pulse at any corner (tune bench, ``settings_without_pulse`` is 0). The shortest pulse is now set by the untuned edges and the window that the N pulse needs, 200 ps at tt and 282 ps at ss_hot, so duration_short and band_reach are still missed at ss (design notes).
+     - Fixed by the second plan: only full edges travel, and no VCTRL setting loses its pulse at any corner (tune bench, ``settings_without_pulse`` is 0). The shortest pulse is now set by the untuned edges and the window that the N pulse needs, 177 ps at tt and 285 and 327 ps at ss_hot and ss_cold on the extracted core, so duration_short and band_reach are still missed at ss (design notes).
      - Tune bench (``settings_without_pulse``, ``band_miss_ps``), rows duration_short and band_reach.
    * - V1
      - A native-switched capacitor delays a rising crossing of the next stage's threshold by a different amount than a falling one. With tuned stages only at the output gate inputs, the P window would grow by what the N window loses, tens of picoseconds near VCTRL = 0.9 V, and the falling-edge order could be lost.
@@ -96,7 +96,7 @@ The plan was reviewed before design work started, against the specification alon
      - Every tuned node swings once a period. Tuned stages on both branches would draw 6 to 9 pJ at VCTRL = VDD before crowbar.
      - medium
      - Both edges of a branch are steered and the idle branch is clamped whole, so only the active driver's four tuned nodes swing. ``lorimp/sizing.py`` estimates their charge.
-     - energy row at VCTRL = VDD (10.2 pJ at tt on the schematic), bpsk bench with DATA changed in both clock halves.
+     - energy row at VCTRL = VDD, bpsk bench with DATA changed in both clock halves.
    * - V4
      - The overdamped output network's third lobe is the inductor's L/R tail, about 7% of peak at 22 nH for the 260 ps pulse.
      - medium

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from lorimp import bench
-from lorimp.bench import grid_lines
+from lorimp.bench import SimulationError, grid_lines
+from lorimp.benches import tune
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 PULSE_BENCHES = ["bpsk.sp", "wake.sp"]
@@ -48,3 +49,29 @@ def test_own_copies_keeps_everything_for_an_empty_netlist(tmp_path):
     netlist.write_text("* no cells\n")
     lines = [".include spice/tx_core.spice", ".include spice/lorimp_tx.spice"]
     assert bench.own_copies(lines, netlist) == lines
+
+
+# recorded band settings of the mismatch samples
+def write_band(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_recorded_band_reads_three_settings(tmp_path, monkeypatch):
+    record = write_band(tmp_path / "band.toml", "[tt]\nvctrl = [0.29, 0.45, 0.58]\n")
+    monkeypatch.setattr(tune, "BAND", record)
+    assert tune.recorded_band("tt") == [0.29, 0.45, 0.58]
+
+
+@pytest.mark.parametrize("text", ["", "[tt]\nvctrl = [0.29, 0.45]\n", "[ss_hot]\nvctrl = [0.1, 0.2, 0.3]\n"])
+def test_recorded_band_refuses_missing_or_short_records(tmp_path, monkeypatch, text):
+    record = write_band(tmp_path / "band.toml", text)
+    monkeypatch.setattr(tune, "BAND", record)
+    with pytest.raises(SimulationError):
+        tune.recorded_band("tt")
+
+
+def test_recorded_band_refuses_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(tune, "BAND", tmp_path / "absent.toml")
+    with pytest.raises(SimulationError):
+        tune.recorded_band("tt")

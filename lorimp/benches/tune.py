@@ -1,18 +1,22 @@
 """Tuning range, band amplitude, polarity match and spectral peak of the transmitter."""
 
 import argparse
+import os
 import sys
+import tomllib
 
 import numpy as np
 
 from lorimp import measure
 from lorimp.bench import FIRST_EDGE, PERIOD, Setting, SimulationError, grid_lines, run
+from lorimp.corners import ROOT
 
 WINDOW = 4e-9
 TARGETS = (210e-12, 235e-12, 260e-12)
 TOLERANCE = 1e-12
 ROUNDS = 6
 PRESENT = 50e-3
+BAND = ROOT / "lorimp" / "band_settings.toml"
 
 
 def edge(index):
@@ -158,6 +162,54 @@ def search(setting, points, failed):
     return [found[target] for target in TARGETS]
 
 
+def recorded_band(corner):
+    """The VCTRL settings that gave 210, 235 and 260 ps on the nominal circuit at a corner."""
+    if not BAND.is_file():
+        raise SimulationError(f"{BAND} is missing: run make band")
+    with open(BAND, "rb") as handle:
+        table = tomllib.load(handle)
+    if corner not in table:
+        raise SimulationError(f"{BAND} holds no settings for {corner}")
+    settings = table[corner]["vctrl"]
+    if len(settings) != len(TARGETS):
+        raise SimulationError(f"{BAND}: {corner} needs {len(TARGETS)} settings")
+    return [float(value) for value in settings]
+
+
+def band_figures(band):
+    """Figures of the pulses for 210, 235 and 260 ps, in the order of TARGETS."""
+    amplitude, mismatch = measure.band_figures(
+        (p["positive"]["amplitude"], p["negative"]["amplitude"]) for p in band)
+    peaks = [p[sign]["peak"] for p in band for sign in ("positive", "negative")]
+    for p, target in zip(band, TARGETS):
+        print(f"band {target * 1e12:.0f} ps: VCTRL {p['vctrl']:.4f} V, duration "
+              f"{p['positive']['duration'] * 1e12:.1f} / {p['negative']['duration'] * 1e12:.1f} ps, "
+              f"peak {p['positive']['peak'] / 1e9:.2f} / {p['negative']['peak'] / 1e9:.2f} GHz", flush=True)
+    return {
+        "amplitude_min_mv": amplitude * 1e3,
+        "polarity_mismatch_pct": mismatch,
+        "peak_min_ghz": min(peaks) / 1e9,
+        "peak_max_ghz": max(peaks) / 1e9,
+        "band_miss_ps": max(abs(mean_duration(p) - target) for p, target in zip(band, TARGETS)) * 1e12,
+        "skew_ps": max(abs(p["positive"]["zero"] - p["negative"]["zero"]) for p in band) * 1e12,
+        "width_difference_ps": max(abs(p["positive"]["duration"] - p["negative"]["duration"])
+                                   for p in band) * 1e12,
+    }
+
+
+def sample_at_recorded_band(setting):
+    """A mismatch sample measured at the nominal circuit's band settings."""
+    # A search for every sample took CI past an hour on the extracted core, so a sample
+    # is measured where the nominal circuit gave the band (make band records it), and
+    # make tune-samples keeps the full search.
+    settings = recorded_band(setting.corner)
+    print(f"tune at {setting.corner}, sample {setting.seed}, at the recorded band settings", flush=True)
+    band = simulate(setting, "band", settings)
+    if not all(point["valid"] for point in band):
+        raise SimulationError("a recorded band setting gives no full pulse of both polarities")
+    return band_figures(band)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -165,6 +217,10 @@ def main():
     parser.add_argument("--settings", type=int, default=9)
     args = parser.parse_args()
     setting = Setting(args.corner, args.folder)
+    if setting.sample and not os.environ.get("LORIMP_SEARCH_SAMPLES"):
+        for key, value in sample_at_recorded_band(setting).items():
+            print(f"{key} = {value:.4f}")
+        return 0
     count = 5 if setting.sample else args.settings
     sweep = [setting.vdd * index / (count - 1) for index in range(count)]
     print(f"tune at {setting.corner}, {count} VCTRL settings", flush=True)
@@ -188,33 +244,29 @@ def main():
     steps = np.diff([mean_duration(point) for point in points])
 
     # band figures on the searched pulses
-    amplitude, mismatch = measure.band_figures(
-        (p["positive"]["amplitude"], p["negative"]["amplitude"]) for p in band)
-    peaks = [p[sign]["peak"] for p in band for sign in ("positive", "negative")]
-    miss = max(abs(mean_duration(p) - target) for p, target in zip(band, TARGETS))
-    skew = max(abs(p["positive"]["zero"] - p["negative"]["zero"]) for p in band)
-    width = max(abs(p["positive"]["duration"] - p["negative"]["duration"]) for p in band)
-    for p, target in zip(band, TARGETS):
-        print(f"band {target * 1e12:.0f} ps: VCTRL {p['vctrl']:.4f} V, duration "
-              f"{p['positive']['duration'] * 1e12:.1f} / {p['negative']['duration'] * 1e12:.1f} ps, "
-              f"peak {p['positive']['peak'] / 1e9:.2f} / {p['negative']['peak'] / 1e9:.2f} GHz")
-
     figures = {
         "duration_short_ps": short * 1e12,
         "duration_long_ps": long * 1e12,
-        "amplitude_min_mv": amplitude * 1e3,
-        "polarity_mismatch_pct": mismatch,
-        "peak_min_ghz": min(peaks) / 1e9,
-        "peak_max_ghz": max(peaks) / 1e9,
-        "band_miss_ps": miss * 1e12,
+        **band_figures(band),
         "step_max_ps": float(np.max(np.abs(steps))) * 1e12,
-        "skew_ps": skew * 1e12,
-        "width_difference_ps": width * 1e12,
         "settings_without_pulse": float(invalid),
     }
+    drift = band_drift(setting.corner, band)
+    if drift is not None:
+        figures["band_drift_mv"] = drift
     for key, value in figures.items():
         print(f"{key} = {value:.4f}")
     return 0
+
+
+def band_drift(corner, band):
+    """How far the settings just found lie from the recorded ones, in mV, or None."""
+    # printed so that a stale record shows before the samples miss the band
+    try:
+        recorded = recorded_band(corner)
+    except SimulationError:
+        return None
+    return max(abs(p["vctrl"] - value) for p, value in zip(band, recorded)) * 1e3
 
 
 if __name__ == "__main__":
