@@ -52,6 +52,29 @@ The extracted core slowed the tune bench
 
 Magic extracts every 5 um finger as a device, so the extracted core has 435 transistors against about 120 in the schematic, and one VCTRL setting of the tune bench took 67 s at tt. The time-point grid now covers only the two measured pulses of each setting, and the maximum step outside them is 500 ps, which gives 32 s with every figure within 0.2 ps and 0.2 mV of the 50 ps run. Halving the maximum step to 250 ps moved no duration by more than 0.01 ps. Fingers of up to 10 um would halve the device count again, but the taller rows added 48 ps of delay and 10 ps of duration at tt, so 5 um fingers are kept.
 
+A search for every mismatch sample took CI past an hour
+--------------------------------------------------------
+
+On the extracted core each VCTRL setting takes about 40 s at tt, and the search for 210, 235 and 260 ps took 5 to 7 minutes a sample. Fifty samples at five corners put the whole run near 75 minutes on 6 cores. A mismatch sample now measures its pulses at the three settings that the nominal circuit gave at the same corner (``lorimp/band_settings.toml``, written by ``make band``), which takes about 2 minutes. The nominal tune run prints ``band_drift_mv``, how far its own search lands from the record, so a stale record shows. ``make tune-samples`` keeps the full search for every sample. Its figures at tt, from the full search on the extracted core, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over the ten samples at tt
+     - Range
+   * - Polarity mismatch
+     - 3.1 to 4.5%
+   * - Width difference
+     - 4.2 to 31 ps
+   * - Skew
+     - 2.6 to 17.4 ps
+   * - Band miss
+     - 0.57 to 0.93 ps
+   * - Lowest spectral peak
+     - 2.82 to 3.02 GHz
+
+The other corners' samples were not run with the full search.
+
 Unresolved pulses and repeated time points
 ------------------------------------------
 

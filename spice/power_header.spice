@@ -65,9 +65,12 @@ XCVDDV1 VDDV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVDDV2 VDDV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVDDV3 VDDV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVDDV4 VDDV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 5.4 pF on VCTRL, next to the core, holds the kickback of every tuned switch
+* 9 pF on VCTRL, next to the core, holds the kickback of every tuned switch under
+* 5 mV through 10 kohm (7.6 mV with 5.4 pF, delay_cell bench at tt)
 XCVCTRL1 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVCTRL2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVCTRL3 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVCTRL4 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVCTRL5 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends power_header
