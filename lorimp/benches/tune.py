@@ -17,6 +17,8 @@ TOLERANCE = 1e-12
 ROUNDS = 6
 PRESENT = 50e-3
 BAND = ROOT / "lorimp" / "band_settings.toml"
+STEPS = 4
+STEP = 0.05
 
 
 def edge(index):
@@ -205,8 +207,23 @@ def sample_at_recorded_band(setting):
     settings = recorded_band(setting.corner)
     print(f"tune at {setting.corner}, sample {setting.seed}, at the recorded band settings", flush=True)
     band = simulate(setting, "band", settings)
-    if not all(point["valid"] for point in band):
-        raise SimulationError("a recorded band setting gives no full pulse of both polarities")
+
+    # Where the band is not reached, the record holds the shortest full pulse, which a
+    # sample can lose. Step VCTRL up a few times to the sample's own shortest full pulse.
+    moved = {}
+    for index, point in enumerate(band):
+        if settings[index] in moved:
+            band[index] = moved[settings[index]]
+            continue
+        for step in range(1, STEPS + 1):
+            if point["valid"]:
+                break
+            value = settings[index] + step * STEP
+            print(f"no full pulse at VCTRL {settings[index]:.4f} V, trying {value:.4f} V", flush=True)
+            point = simulate(setting, f"band{index + 1}_{step}", [value])[0]
+        if not point["valid"]:
+            raise SimulationError(f"no full pulse of both polarities up to {value:.4f} V")
+        band[index] = moved[settings[index]] = point
     return band_figures(band)
 
 
