@@ -5,7 +5,7 @@ This page is written by ``make crossings`` (``python3 -m lorimp.crossings``) and
 
 The named corners of the limits file move process, supply, temperature and the passives together. The runs below take each block design bench in ``benches/design/`` once to the crossings that the specification's ranges also allow, on the schematic. They run outside CI, so a failure here gates nothing, and you must read the table to see where a block stops working.
 
-You can repeat the runs with ``make crossings``, which writes this page. Each run has its own folder in ``build/crossings/CROSSING/BENCH/``, and the whole set took 6.6 minutes on 3 cores.
+You can repeat the runs with ``make crossings``, which writes this page. Each run has its own folder in ``build/crossings/CROSSING/BENCH/``, and the whole set took 8.0 minutes on 3 cores.
 
 Crossings
 ---------
@@ -80,89 +80,89 @@ delay_cell (``benches/design/delay_cell.sp``)
 +===================+===========+=====================+=====================+======================+
 | vctrl_s0_mv       | 0         | 0                   | 0                   | 0                    |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s0_ps       | -0.895    | -0.076              | -0.311              | 0.034                |
+| delta_s0_ps       | -0.896    | -0.078              | -0.312              | 0.033                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s0_mv    | 1.536     | 2.362               | 2.234               | 1.857                |
+| kickback_s0_mv    | 0.9457    | 1.469               | 1.384               | 1.145                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s1_mv       | 135       | 135                 | 150                 | 150                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s1_ps       | 8.804     | 8.252               | 6.194               | 7.235                |
+| delta_s1_ps       | 8.8       | 8.248               | 6.191               | 7.232                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s1_mv    | 1.762     | 2.679               | 2.565               | 2.127                |
+| kickback_s1_mv    | 1.081     | 1.658               | 1.583               | 1.306                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s2_mv       | 270       | 270                 | 300                 | 300                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s2_ps       | 29.33     | 18.51               | 15.82               | 16.35                |
+| delta_s2_ps       | 29.32     | 18.51               | 15.81               | 16.35                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s2_mv    | 2.034     | 3.032               | 2.936               | 2.429                |
+| kickback_s2_mv    | 1.243     | 1.869               | 1.805               | 1.484                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s3_mv       | 405       | 405                 | 450                 | 450                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s3_ps       | 61.94     | 31.42               | 28.46               | 27.84                |
+| delta_s3_ps       | 61.92     | 31.41               | 28.46               | 27.83                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s3_mv    | 2.328     | 3.418               | 3.339               | 2.756                |
+| kickback_s3_mv    | 1.417     | 2.1                 | 2.045               | 1.678                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s4_mv       | 540       | 540                 | 600                 | 600                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s4_ps       | 114       | 48.55               | 46.16               | 43.25                |
+| delta_s4_ps       | 114       | 48.53               | 46.15               | 43.24                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s4_mv    | 2.649     | 3.834               | 3.775               | 3.105                |
+| kickback_s4_mv    | 1.608     | 2.347               | 2.307               | 1.885                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s5_mv       | 675       | 675                 | 750                 | 750                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s5_ps       | 183.5     | 71.78               | 72.05               | 64.41                |
+| delta_s5_ps       | 183.4     | 71.75               | 72.03               | 64.39                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s5_mv    | 3.015     | 4.288               | 4.249               | 3.481                |
+| kickback_s5_mv    | 1.826     | 2.616               | 2.59                | 2.109                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s6_mv       | 810       | 810                 | 900                 | 900                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s6_ps       | 257.6     | 101.5               | 107.8               | 92.69                |
+| delta_s6_ps       | 257.5     | 101.5               | 107.8               | 92.67                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s6_mv    | 3.46      | 4.809               | 4.782               | 3.899                |
+| kickback_s6_mv    | 2.091     | 2.924               | 2.907               | 2.354                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s7_mv       | 945       | 945                 | 1050                | 1050                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s7_ps       | 325.9     | 134.8               | 151                 | 126.5                |
+| delta_s7_ps       | 325.7     | 134.8               | 150.9               | 126.5                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s7_mv    | 3.99      | 5.388               | 5.417               | 4.388                |
+| kickback_s7_mv    | 2.404     | 3.262               | 3.285               | 2.64                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s8_mv       | 1080      | 1080                | 1200                | 1200                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s8_ps       | 381.6     | 166.3               | 194.7               | 159.9                |
+| delta_s8_ps       | 381.4     | 166.3               | 194.6               | 159.9                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s8_mv    | 4.574     | 5.961               | 6.162               | 4.942                |
+| kickback_s8_mv    | 2.75      | 3.591               | 3.728               | 2.967                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s9_mv       | 1215      | 1215                | 1350                | 1350                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s9_ps       | 423       | 192.6               | 231                 | 187.1                |
+| delta_s9_ps       | 422.8     | 192.6               | 231                 | 187.1                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s9_mv    | 5.161     | 6.499               | 6.947               | 5.48                 |
+| kickback_s9_mv    | 3.1       | 3.898               | 4.196               | 3.28                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s10_mv      | 1350      | 1350                | 1500                | 1500                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s10_ps      | 451.8     | 213.5               | 258.4               | 207.4                |
+| delta_s10_ps      | 451.7     | 213.5               | 258.3               | 207.4                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s10_mv   | 5.719     | 6.914               | 7.654               | 5.955                |
+| kickback_s10_mv   | 3.433     | 4.145               | 4.609               | 3.55                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s11_mv      | 1485      | 1485                | 1650                | 1650                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s11_ps      | 472.1     | 230.2               | 279                 | 222.8                |
+| delta_s11_ps      | 471.9     | 230.1               | 278.9               | 222.7                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s11_mv   | 6.17      | 7.197               | 8.245               | 6.301                |
+| kickback_s11_mv   | 3.693     | 4.317               | 4.949               | 3.754                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s12_mv      | 1620      | 1620                | 1800                | 1800                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s12_ps      | 486.7     | 243.6               | 294.9               | 234.7                |
+| delta_s12_ps      | 486.6     | 243.6               | 294.8               | 234.7                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s12_mv   | 6.492     | 7.387               | 8.627               | 6.509                |
+| kickback_s12_mv   | 3.876     | 4.433               | 5.179               | 3.88                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | measure_failures  | 0         | 0                   | 0                   | 0                    |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_step_min_ps | 9.699     | 8.328               | 6.505               | 7.201                |
+| delta_step_min_ps | 9.696     | 8.326               | 6.503               | 7.199                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_max_ps      | 486.7     | 243.6               | 294.9               | 234.7                |
+| delta_max_ps      | 486.6     | 243.6               | 294.8               | 234.7                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_mv       | 6.492     | 7.387               | 8.627               | 6.509                |
+| kickback_mv       | 3.876     | 4.433               | 5.179               | 3.88                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 
 impulse_former (``benches/design/impulse_former.sp``)

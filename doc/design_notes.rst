@@ -121,3 +121,33 @@ A minimum-length header leaks at ff_hot
 ---------------------------------------
 
 The device table (``make tables``) gives 44 nA/um off current for a 0.15 um pfet_01v8 at ff_hot and 0.14 nA/um at 0.18 um. A 190 um header at 0.15 um would leak 8 uA against the 1 uA limit. The header switches use l = 0.18.
+
+Block bench figures
+-------------------
+
+Each block bench runs one block with its next stage as load, on the schematic at tt (``make design CORNER=tt``). The drawn blocks no longer carry wire-load estimates, so these figures are faster than the extracted core's. Budgets come from the block table of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at tt
+     - Budget
+   * - delay_cell
+     - Delta from -0.2 to 252 ps over 13 VCTRL settings, smallest step 6.4 ps. VCTRL kickback 4.5 mV through 10 kohm with 9 pF of decoupling.
+     - met
+   * - impulse_former
+     - W from 18 to 284 ps. X and Y edges up to 68 ps. On the falling CLK edge Y falls at least 221 ps after X rises.
+     - edges over 40 ps
+   * - bpsk_modulator
+     - Skew between the branches up to 13.1 ps. OUT moves up to 9.3 mV when DATA changes in the high half of the clock.
+     - skew over 1 ps, movement over 5 mV
+   * - output_driver
+     - Duration 150 to 445 ps, at least 213 mV peak to peak. DRVP's rise and DRVN's fall differ by 31 to 34%, DRVP's fall and DRVN's rise by 0.8 to 7.9%. Falling-edge order at least 333 ps. At most 5.3 pJ a pulse in the drivers.
+     - edge match over 5%
+   * - pulse_shaper
+     - Third lobe at most 2.1% of peak at both ends of the band.
+     - met
+   * - power_header
+     - Rails within 1% 6.4 ns after EN, droop 0.95%.
+     - met

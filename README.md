@@ -35,20 +35,20 @@ The table comes from `signoff run signoff/lorimp.toml` on the extracted core (C 
 | Longest duration that VCTRL reaches | at least 260 ps | 512 ps | 393 ps (ff_hot) | met |
 | Peak-to-peak over the band | at least 100 mV | 287 mV | 177 mV (ss_hot) | met |
 | Polarity match over the band | at most 10% | 3.7% | 19.9% (ss_hot) | pending at ss |
-| Polarity match with mismatch | at most 10% | MM_TT | MM_WORST | MM_STATUS |
+| Polarity match with mismatch | at most 10% | 3.2 to 7.3% | 23.6% (ss_hot) | pending at ss |
 | Energy per pulse at 10 MHz, VCTRL = VDD | at most 12 pJ | 11.45 pJ | tt only | met |
-| First pulse after EN, duration error | at most 10% | WAKE_D_TT | 2.3% (ss_cold) | met |
-| First pulse after EN, amplitude error | at most 10% | WAKE_A_TT | 0.18% (ss_cold) | met |
+| First pulse after EN, duration error | at most 10% | 0.75% | 2.3% (ss_cold) | met |
+| First pulse after EN, amplitude error | at most 10% | 0.11% | 0.18% (ss_cold) | met |
 | Standby current with the clock running | at most 1 uA | | 0.023 uA (ff_hot only) | met |
 | Lowest spectral peak of the band pulses | at least 3.1 GHz | 2.91 GHz | 2.60 GHz (ss_cold) | pending |
 | Highest spectral peak of the band pulses | at most 5 GHz | 4.43 GHz | 4.43 GHz (tt) | met |
 | Miss of the VCTRL search for 210, 235 and 260 ps | at most 2 ps | 0.5 ps | 95 ps (ss_cold) | pending at ss |
 | Width difference between the polarities | at most 1.5 ps | 17.6 ps | 55 ps (ss_hot) | pending |
 | Skew between the polarities | at most 1.5 ps | 7.0 ps | 48.6 ps (ff_cold) | pending |
-| Width difference and skew with mismatch | at most 1.5 ps | WS_TT | WS_WORST | pending |
+| Width difference and skew with mismatch | at most 1.5 ps | 6.3 to 35 ps and 2.1 to 15 ps | 94 ps and 56 ps | pending |
 | Line margin (model) | at least 10 dB | | | model not built |
 | Model duration against transistors | at most 8% | | | model not built |
-| Edge jitter, estimate from .noise of each stage alone (stretch) | below 2 ps | JIT_TT | 0.84 ps (ss_hot) | met, on the schematic |
+| Edge jitter, estimate from .noise of each stage alone (stretch) | below 2 ps | 0.54 ps | 0.84 ps (ss_hot) | met, on the schematic |
 | Window difference of DRVP and DRVN, core alone (`signoff/tx_core.toml`) | at most 1.5 ps | 22.4 ps | 65.3 ps (ss_hot) | pending |
 
 The drawn core is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (`signoff run signoff/tx_core.toml`). The rows for spectral peak, band reach, width difference and skew are the project's own. At tt a 235 ps monocycle of each polarity comes out as below (`make pulse`, the extracted core at VCTRL = 0.38 V: 230 and 217 ps, 289 and 297 mV, spectral peaks of 3.56 and 4.08 GHz).
