@@ -1,12 +1,12 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the circuit, with its cause and the fix. Figures name the run that made them, and all are schematic figures unless stated otherwise. The second circuit (the impulse formed in the output stage) comes first, and the first circuit's notes follow.
+Each entry is a design failure met while building the circuit, with its cause and the fix. Figures name the run that made them, and all are schematic figures unless stated otherwise. Runs called the chain are whole-chain transients of the core and shaper with ideal rails, made while sizing and not kept in the project. The second circuit (the impulse formed in the output stage) comes first, and the first circuit's notes follow.
 
 A scaled first tuned stage unbalanced the two polarities
 ---------------------------------------------------------
 
-Each driver path passes one tuned rising and one tuned falling edge, so the tuned delay cancels in the window only if both tuned stages shift their edges alike. The first cut scaled the first tuned stage down by 3.4 from the second and fed it straight from the modulator. On a whole-chain transient at tt (VCTRL 0.45, 0.9 and 1.35 V) W_P - W_N at the output gate inputs went from +5 ps to +86 and +150 ps. A stronger first stage (8 um switch) moved it to -47, +62 and +89 ps, because the first stage dominates at low VCTRL and the second at high VCTRL. The cause is that the second stage is driven by the first stage's slow tuned edge, while the first is driven by a sharp one, so the two cross their next stage's threshold at different points of the tuned part of the swing.
+Each driver path passes one tuned rising and one tuned falling edge, so the tuned delay cancels in the window only if both tuned stages shift their edges alike. The first cut scaled the first tuned stage down by 3.4 from the second and fed it straight from the modulator. On the chain at tt (VCTRL 0.45, 0.9 and 1.35 V) W_P - W_N at the output gate inputs went from +5 ps to +86 and +150 ps. A stronger first stage (8 um switch) moved it to -47, +62 and +89 ps, because the first stage dominates at low VCTRL and the second at high VCTRL. The cause is that the second stage is driven by the first stage's slow tuned edge, while the first is driven by a sharp one, so the two cross their next stage's threshold at different points of the tuned part of the swing.
 
 The fix makes both tuned stages the same size and gives them the same conditions. A buffer pair restores a sharp edge between them, and the first stage drives a replica of the output gate (a NOR or NAND with its second input held on). The duration difference at OUT is then nearly constant over VCTRL (19 to 23 ps from 0 to 1.8 V on the chain at tt), and that offset was trimmed in the modulator.
 
@@ -18,7 +18,7 @@ The steering NAND and NOR first had the edge input next to their output. In the 
 Switched capacitors tune the DRV edges only weakly
 --------------------------------------------------
 
-The native switch loads a node only below VCTRL less its threshold, and its body effect and thick oxide give it several hundred ohms at 12 um. Its time constant with the capacitor is longer than the edge, so the capacitor is only partly charged within the edge. On the whole chain at tt (VCTRL = 1.2 V) a 0.42 um switch with 1 um2 gave DRV edges of 105 and 52 ps, and a 24 um switch with 81 um2 gave 120 and 86 ps, while W was 250 ps in both. Durations in the band then rise faster than the edges, and the spectral peak of the 260 ps pulse sits at 3.05 GHz at tt (``signoff sim signoff/lorimp.toml tune --corner tt``), against 3.1 GHz. Three changes were tried on the chain at tt, each with the product of spectral peak and duration at about 250 ps:
+The native switch loads a node only below VCTRL less its threshold, and its body effect and thick oxide give it several hundred ohms at 12 um. Its time constant with the capacitor is longer than the edge, so the capacitor is only partly charged within the edge. On the whole chain at tt (VCTRL = 1.2 V) a 0.42 um switch with 1 um2 gave DRV edges of 105 and 52 ps, and a 24 um switch with 81 um2 gave 120 and 86 ps, while W was 250 ps in both. Durations in the band then rise faster than the edges, and the spectral peak of the 260 ps pulse sits at 2.91 GHz at tt on the extracted core (``signoff run``), against 3.1 GHz. Three changes were tried on the chain at tt, each with the product of spectral peak and duration at about 250 ps:
 
 #. A 12 um native switch with a 30 um2 capacitor in every tuned stage gave 0.79 and 0.83 (P and N).
 #. A 16 um switch with 30 um2 on larger tuned stages (14 and 36 um) gave 0.79 and 0.80.
@@ -29,13 +29,13 @@ The product has to reach about 0.81 at 260 ps. The row spectral_peak_low is pend
 The short end is not reached at ss
 ----------------------------------
 
-The shortest valid pulse is a window of about 80 ps at the output gate inputs with untuned edges of about 50 ps (fan-out near 2.3). Both scale with the corner, so 200 ps at tt becomes 282 ps at ss_hot (tune bench, ``signoff sim ... tune --corner ss_hot``). Three attempts, each on the chain at tt and VCTRL = 0:
+The shortest valid pulse is a window of about 80 ps at the output gate inputs with untuned edges of about 50 ps (fan-out near 2.3). Both scale with the corner, so 200 ps at tt became 282 ps at ss_hot on the schematic (tune bench, ``signoff sim ... tune --corner ss_hot``), and 177 ps became 285 ps on the extracted core after the retune below. Three attempts, each on the chain at tt and VCTRL = 0:
 
 #. A 5.5 um pull-up in place of 4 um in the impulse former's last inverter narrowed the window, but the N pulse then came out with the wrong polarity. DRVN swung only 1.1 V, and the coupling of the NAND's rising input into DRVN reached OUT first.
 #. A larger tuned stage (14 and 36 um) and output gate (80 and 30 um) left the shortest duration at 188 ps, because the heavier modulator load widened the window again.
 #. Thin-oxide switches, which leave every capacitor off at VCTRL = 0, left it at 185 ps.
 
-Faster untuned edges need stages with a fan-out near 1.2, which with the replica loads would cost about 1.6 times the tuned-node energy, past the 12 pJ row at VCTRL = VDD (11.4 pJ now at tt). duration_short and band_reach are pending at ss.
+Faster untuned edges need stages with a fan-out near 1.2, which with the replica loads would cost about 1.6 times the tuned-node energy, past the 12 pJ row at VCTRL = VDD (11.45 pJ now at tt on the extracted core). duration_short and band_reach are pending at ss.
 
 Extraction lengthened the shortest pulse
 ----------------------------------------

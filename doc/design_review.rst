@@ -101,7 +101,7 @@ The plan was reviewed before design work started, against the specification alon
      - The overdamped output network's third lobe is the inductor's L/R tail, about 7% of peak at 22 nH for the 260 ps pulse.
      - medium
      - The shunt is 33 nH with 82.9 ohm in series (Q = 10 at 4 GHz).
-     - ``benches/design/pulse_shaper.sp`` (third lobe at both ends of the band, at most 2.3% at tt), duration rows.
+     - ``benches/design/pulse_shaper.sp`` (third lobe at both ends of the band, at most 2.1% at tt on the schematic), duration rows.
    * - V5
      - A VCTRL search for every mismatch sample at every corner may take CI past 30 minutes on 8 cores.
      - medium
