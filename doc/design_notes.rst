@@ -50,7 +50,7 @@ The first drawing placed the whole core in one row 311 um long. Its longest trac
 The extracted core slowed the tune bench
 ----------------------------------------
 
-Magic extracts every 5 um finger as a device, so the extracted core has 435 transistors against about 120 in the schematic, and one VCTRL setting of the tune bench took 67 s at tt. The time-point grid now covers only the two measured pulses of each setting, and the maximum step outside them is 500 ps, which gives 32 s with every figure within 0.2 ps and 0.2 mV of the 50 ps run. Halving the maximum step to 250 ps moved no duration by more than 0.01 ps. Fingers of up to 10 um would halve the device count again, but the taller rows added 48 ps of delay and 10 ps of duration at tt, so 5 um fingers are kept.
+Magic extracts every 5 um finger as a device, so the extracted core has 435 transistors against about 120 in the schematic, and one VCTRL setting of the tune bench took 67 s at tt. The time-point grid now covers only the two measured pulses of each setting, and the maximum step outside them is 500 ps, which gives 32 s with every figure within 0.2 ps and 0.2 mV of the 50 ps run. Halving the maximum step to 250 ps moved no duration by more than 0.01 ps and no amplitude by more than 0.03 mV (the same kind of edited deck, extracted core at tt, VCTRL = 0.45 V). Fingers of up to 10 um would halve the device count again, but the taller rows added 48 ps of delay and 10 ps of duration at tt, so 5 um fingers are kept.
 
 A search for every mismatch sample took CI past an hour
 --------------------------------------------------------
@@ -78,7 +78,7 @@ The other corners' samples were not run with the full search.
 Unresolved pulses and repeated time points
 ------------------------------------------
 
-``.options trtol=1 reltol=1e-4`` with a 50 ps maximum step still left saved points up to 9 ps apart inside a pulse at tt and 16 ps on long pulses at ss, which ``lorimp/measure.py`` refuses (more than 5 ps). A PWL source whose breakpoints fall every 5 ps from 0.2 to 3 ns after each rising CLK edge forces the points, for about 35% more run time. Halving the maximum step to 25 ps on the tune deck at tt (VCTRL 1.0, 1.3 and 1.6 V) moved durations by at most 0.02 ps, amplitudes by 0.05 mV and zero crossings by 0.19 ps. With the forced points, wrdata's default six digits printed some neighbouring times as equal, and the trace reader refused the trace. The decks now set ``numdgt`` to 12.
+``.options trtol=1 reltol=1e-4`` with a 50 ps maximum step still left saved points up to 9 ps apart inside a pulse at tt and 16 ps on long pulses at ss, which ``lorimp/measure.py`` refuses (more than 5 ps). A PWL source whose breakpoints fall every 5 ps from 0.2 to 3 ns after each rising CLK edge forces the points, for about 35% more run time. Halving the maximum step to 25 ps moved durations by at most 0.02 ps, amplitudes by 0.05 mV and zero crossings by 0.19 ps. That run was ``ngspice -b`` on the tune bench's deck as ``signoff sim signoff/lorimp.toml tune --corner tt`` writes it, for VCTRL of 1.0, 1.3 and 1.6 V on the schematic, with only the tran maximum step edited. With the forced points, wrdata's default six digits printed some neighbouring times as equal, and the trace reader refused the trace. The decks now set ``numdgt`` to 12.
 
 Separated lobes put the spectrum below the band
 -----------------------------------------------
