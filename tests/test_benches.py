@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from lorimp import bench
+from lorimp import band, bench
 from lorimp.bench import SimulationError, grid_lines
 from lorimp.benches import tune
 
@@ -75,3 +75,30 @@ def test_recorded_band_refuses_a_missing_file(tmp_path, monkeypatch):
     monkeypatch.setattr(tune, "BAND", tmp_path / "absent.toml")
     with pytest.raises(SimulationError):
         tune.recorded_band("tt")
+
+
+# band record written from a nominal tune run
+def tune_log(folder, corner, lines):
+    path = folder / "spec" / "tune" / corner
+    path.mkdir(parents=True)
+    (path / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_band_settings_read_from_a_tune_log(tmp_path):
+    tune_log(tmp_path, "tt", ["tune at tt, 9 VCTRL settings",
+                              "band 235 ps: VCTRL 0.4500 V, duration 242.1 / 227.8 ps",
+                              "band 210 ps: VCTRL 0.2902 V, duration 214.7 / 204.3 ps",
+                              "band 260 ps: VCTRL 0.5832 V, duration 268.7 / 251.1 ps"])
+    assert band.settings(tmp_path, "tt") == [0.2902, 0.4500, 0.5832]
+
+
+@pytest.mark.parametrize("lines", [[], ["band 210 ps: VCTRL 0.2902 V", "band 235 ps: VCTRL x V"]])
+def test_band_settings_refuse_a_short_or_garbled_log(tmp_path, lines):
+    tune_log(tmp_path, "tt", lines)
+    with pytest.raises(SystemExit):
+        band.settings(tmp_path, "tt")
+
+
+def test_band_settings_refuse_a_missing_log(tmp_path):
+    with pytest.raises(SystemExit):
+        band.settings(tmp_path, "tt")
