@@ -1,5 +1,6 @@
 """Compose and run transient decks of the whole transmitter, inside or outside signoff."""
 
+import copy
 import os
 import re
 import subprocess
@@ -34,9 +35,16 @@ class Setting:
         else:
             self.corner = corner or "tt"
             self.vdd = float(corners()[self.corner]["vdd"])
-            self.folder = Path(folder or ROOT / "build" / "runs" / self.corner)
+            self.folder = Path(folder or ROOT / "build" / "runs" / self.corner).resolve()
             self.seed = ""
         self.folder.mkdir(parents=True, exist_ok=True)
+
+    def moved(self, name):
+        """The same setting in a run folder of its own below this one."""
+        other = copy.copy(self)
+        other.folder = self.folder / name
+        other.folder.mkdir(parents=True, exist_ok=True)
+        return other
 
     @property
     def sample(self):
@@ -46,8 +54,20 @@ class Setting:
     def netlist(self):
         """The cells file that a deck in this setting includes."""
         if self.signoff:
-            return Path(os.environ["SIGNOFF_NETLIST"])
+            return getattr(self, "cells", None) or Path(os.environ["SIGNOFF_NETLIST"])
         return self.folder / "cells.spice"
+
+    def leaves(self, name):
+        """A run folder whose netlist holds the leaf blocks alone, for schematic-level runs."""
+        other = self.moved(name)
+        if self.signoff:
+            text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            text = re.sub(r"(?ims)^\.subckt\s+tx_core\b.*?^\.ends\b[^\n]*\n?", "", text)
+            other.cells = other.folder / "leaves.spice"
+            other.cells.write_text(text)
+        else:
+            other.extracted = None
+        return other
 
     def preamble(self):
         """Model header and cells for a deck in this setting."""
@@ -62,6 +82,30 @@ class Setting:
         self.netlist.write_text(text)
         (self.folder / "header.spice").write_text(header(self.corner))
         return [f".include {self.folder / 'header.spice'}", f".include {self.netlist}"]
+
+
+class Sample(Setting):
+    """A fixed-seed mismatch sample of a setting, in a run folder of its own."""
+
+    def __init__(self, base, seed):
+        self.__dict__.update(base.moved(f"sample_{seed}").__dict__)
+        self.seed = str(seed)
+
+    def preamble(self):
+        lines = super().preamble()
+        if self.signoff:
+            # signoff's header for this corner, with the kit's mismatch switch on
+            text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            text, switched = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$",
+                                     ".param MC_MM_SWITCH=1", text)
+            text, seeded = re.subn(r"(?im)^\.option\s+seed\s*=\s*\d+\s*$", f".option seed={self.seed}", text)
+            if switched != 1 or seeded != 1:
+                raise SimulationError("the corner header has no mismatch switch or seed line to set")
+        else:
+            text = header(self.corner, mismatch=True, seed=int(self.seed))
+        path = self.folder / "header.spice"
+        path.write_text(text)
+        return [f".include {path}", lines[1]]
 
 
 def grid_lines(edges=None, span=GRID_SPAN):

@@ -125,6 +125,19 @@ def polarity(time, value, start, stop, floor=1e-3):
     return 1 if value[above[0]] > 0 else -1
 
 
+def zero_crossing(time, value, start, stop):
+    """Time of the sign change between the two lobes."""
+    time, value = window(time, value, start, stop)
+    top, bottom = np.argmax(value), np.argmin(value)
+    low, high = sorted((top, bottom))
+    segment = value[low:high + 1]
+    index = np.flatnonzero(np.diff(np.sign(segment)) != 0)
+    if index.size == 0:
+        raise TraceError("no zero crossing between the lobes")
+    k = low + index[0]
+    return time[k] - value[k] * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+
+
 def spectral_peak(time, value, start, stop, low=0.5e9, high=10e9, step=10e6):
     """Frequency of the largest spectral magnitude of the pulse, in hertz."""
     time, value = window(time, value, start, stop)

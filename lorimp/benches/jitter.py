@@ -377,6 +377,12 @@ def main():
     parser.add_argument("--folder")
     args = parser.parse_args()
     setting = Setting(args.corner, args.folder)
+    print(f"jitter_ps = {estimate(setting) * 1e12:.4f}")
+    return 0
+
+
+def estimate(setting):
+    """Worst path's rms jitter in seconds, printing each stage's share."""
     vctrl = setting.vdd / 2
     print(f"jitter estimate from .noise at {setting.corner}, VCTRL = {vctrl:.3f} V", flush=True)
 
@@ -411,8 +417,7 @@ def main():
     worst = max(totals, key=totals.get)
     print(f"worst path {worst}; an estimate from .noise of each stage biased at its trip point, "
           f"not a periodic noise analysis")
-    print(f"jitter_ps = {totals[worst] * 1e12:.4f}")
-    return 0
+    return totals[worst]
 
 
 if __name__ == "__main__":

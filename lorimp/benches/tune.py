@@ -89,26 +89,13 @@ def pulse_figures(time, out, start, stop, sign):
         return {
             "duration": measure.duration(time, out, start, stop),
             "amplitude": amplitude,
-            "zero": zero_crossing(time, out, start, stop) - start,
+            "zero": measure.zero_crossing(time, out, start, stop) - start,
             "peak": measure.spectral_peak(time, out, start, stop),
         }
     except measure.ResolutionError:
         raise
     except measure.TraceError:
         return None
-
-
-def zero_crossing(time, value, start, stop):
-    """Time of the sign change between the two lobes."""
-    time, value = measure.window(time, value, start, stop)
-    top, bottom = np.argmax(value), np.argmin(value)
-    low, high = sorted((top, bottom))
-    segment = value[low:high + 1]
-    index = np.flatnonzero(np.diff(np.sign(segment)) != 0)
-    if index.size == 0:
-        raise measure.TraceError("no zero crossing between the lobes")
-    k = low + index[0]
-    return time[k] - value[k] * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
 
 
 def mean_duration(point):
