@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DESIGN := $(wildcard benches/design/*.sp)
 
-.PHONY: all deps pulse tables sizes test unit signoff design tune bpsk energy wake standby jitter layout layout-png band tune-samples clean
+.PHONY: all deps pulse tables sizes test unit signoff design tune bpsk energy wake standby jitter model burst layout layout-png band tune-samples plots clean
 
 all: pulse
 
@@ -53,8 +53,15 @@ tune-samples: layout
 	LORIMP_SEARCH_SAMPLES=1 signoff sim signoff/lorimp.toml tune --out build/tune_samples
 
 # one row bench at one corner
-tune bpsk energy wake standby jitter:
+tune bpsk energy wake standby jitter model burst:
 	signoff sim signoff/lorimp.toml $@ --corner $(CORNER)
+
+# datasheet plots from the extracted core and the model, outside CI
+plots: pulse
+	$(PYTHON) -m lorimp.curves --extracted build/extracted/tx_core.spice
+	$(PYTHON) -m lorimp.spectrum --extracted build/extracted/tx_core.spice
+	$(PYTHON) -m lorimp.burst --extracted build/extracted/tx_core.spice
+	$(PYTHON) layout/png.py build/layout/tx_core.gds doc/core_layout.png
 
 # the drawn core and its LVS schematics in build/layout
 layout:

@@ -122,6 +122,11 @@ A minimum-length header leaks at ff_hot
 
 The device table (``make tables``) gives 44 nA/um off current for a 0.15 um pfet_01v8 at ff_hot and 0.14 nA/um at 0.18 um. A 190 um header at 0.15 um would leak 8 uA against the 1 uA limit. The header switches use l = 0.18.
 
+A least-squares monocycle overstated the duration
+--------------------------------------------------
+
+The model first fitted a, A and t0 of the monocycle to the shaped driver pulse by least squares over the whole 4 ns window. The real pulse has a lobe tail that the Gaussian lacks, so the fit widened the monocycle to cover it. At tt on the extracted core (``python3 -m lorimp.benches.model --extracted ...`` at the three band settings) the model gave 243, 291 and 341 ps for the positive pulse against 214, 241 and 268 ps from the transistors, an error of 14 to 27% against the 8% row. The shaped pulse itself was within 1.5 ps of the transistor pulse, so the shaper's transfer function was not at fault. The monocycle is now matched to the shaped pulse's own duration, peak-to-peak and zero crossing, which are the figures that the specification names. The same run then gives a duration error of 0.5 to 0.7%.
+
 Block bench figures
 -------------------
 

@@ -33,12 +33,14 @@ def plot(folder, settings, path, source):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vctrl", type=float, default=0.38)
+    parser.add_argument("--vctrl", type=float, help="default: the corner's recorded 235 ps setting")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", default=str(ROOT / "doc" / "monocycle.png"))
     parser.add_argument("--extracted", help="extracted tx_core netlist to use in place of its blocks")
     args = parser.parse_args()
     setting = Setting(args.corner, ROOT / "build" / "pulse" / args.corner, args.extracted)
+    if args.vctrl is None:
+        args.vctrl = tune.recorded_band(setting.corner)[1]
     print(f"simulating the transmitter at {setting.corner}, VCTRL = {args.vctrl:.2f} V", flush=True)
     point = tune.simulate(setting, "pulse", [args.vctrl])[0]
     if not point["valid"]:

@@ -35,6 +35,27 @@ def transient(setting, name, vctrl):
     return measure.read_trace(trace)
 
 
+def full_pulses(trace):
+    """True where both pulses are present and of the right sign."""
+    time, out = trace["time"], trace["v(out)"]
+    return all(tune.pulse_figures(time, out, start, start + WINDOW, sign) is not None
+               for sign, start in EDGES.items())
+
+
+def stepped(setting, name, vctrl):
+    """A run at the setting, stepped up where a sample loses its pulse there."""
+    # Where the band is not reached, the recorded setting gives the shortest full
+    # pulse of the nominal circuit, which a sample can lose. The tune bench's
+    # samples step up the same way.
+    for step in range(tune.STEPS + 1):
+        value = vctrl + step * tune.STEP
+        trace = transient(setting, f"{name}_{step}" if step else name, value)
+        if full_pulses(trace):
+            return trace, value
+        print(f"{setting.folder.name}: no full pulse at VCTRL {value:.4f} V", flush=True)
+    raise SimulationError(f"{setting.folder.name}: no full pulse of both polarities up to {value:.4f} V")
+
+
 def shaper_response(setting):
     """OUT over DRV of each branch, idle branch held, as functions of frequency."""
     run(setting, "shaper_ac", "benches/shaper_ac.sp", [])
@@ -116,18 +137,19 @@ def main():
     print(f"jitter estimate {jitter_rms * 1e12:.3f} ps rms", flush=True)
 
     # nominal circuit at the three band settings, samples at the middle one
-    jobs = [(setting.moved(f"nominal_{index + 1}"), "nominal", value, f"nominal, VCTRL {value:.4f} V")
-            for index, value in enumerate(settings)]
-    jobs += [(Sample(setting, seed), "sample", settings[1], f"sample {seed}, VCTRL {settings[1]:.4f} V")
+    distinct = sorted(set(settings))
+    jobs = [(setting.moved(f"nominal_{index + 1}"), "nominal", value, "nominal")
+            for index, value in enumerate(distinct)]
+    jobs += [(Sample(setting, seed), "sample", settings[1], f"sample {seed}")
              for seed in range(1, args.samples + 1)]
     print(f"running {len(jobs)} transients, {WORKERS} at a time", flush=True)
     with ThreadPoolExecutor(WORKERS) as pool:
-        traces = list(pool.map(lambda job: transient(*job[:3]), jobs))
+        runs = list(pool.map(lambda job: stepped(*job[:3]), jobs))
 
     results = []
-    for job, trace in zip(jobs, traces):
+    for job, (trace, value) in zip(jobs, runs):
         figures = evaluate(trace, responses, jitter_rms)
-        report(job[3], figures)
+        report(f"{job[3]}, VCTRL {value:.4f} V", figures)
         results.append(figures)
     print(f"line_margin_db = {min(result['margin'] for result in results):.3f}")
     print(f"duration_error_pct = {max(result['error'] for result in results):.3f}")

@@ -1,3 +1,9 @@
-# Measurement test traces
+# Test cases
 
-Every file here is written by `make_cases.py` in this folder (`python3 tests/cases/make_cases.py`). They are small ngspice `wrdata` traces: two Gaussian monocycles of 235 ps duration in both polarities, one cut off in the middle of its pulse, one with an unparsed value and one with a short row.
+Every file here is written by one of the generators in this folder, which you run from the project's root:
+
+| Generator | Files | What they hold |
+|---|---|---|
+| `python3 tests/cases/make_cases.py` | `monocycle_*.txt`, `truncated.txt`, `garbled.txt`, `ragged.txt` | ngspice `wrdata` traces of two Gaussian monocycles of 235 ps in both polarities, one cut off in the middle of its pulse, one with an unparsed value and one with a short row |
+| `python3 tests/cases/burst_cases.py` | `burst_run/`, `burst_*` | a burst run folder with known energies and rail levels, and broken copies of its files |
+| `python3 tests/cases/curves_cases.py` | `curves_tt/` | a sweep run folder with durations of 200 and 210 ps at VCTRL 0 V and 300 ps with no negative pulse at 0.9 V |
