@@ -1,0 +1,280 @@
+lorimp UWB transmit core
+========================
+
+lorimp is a carrier-less impulse-radio UWB transmitter for the 3.1 to 5 GHz band on SKY130. Each rising edge of CLK sends one Gaussian-like monocycle into a 50 ohm antenna. DATA selects its polarity (BPSK), and the analog voltage VCTRL sets its duration. Between pulses every node is static, so the core draws only leakage, and when EN is low a pfet_01v8 header cuts its supply. There is no trim, so every figure here is untrimmed.
+
+The IP is the subcircuit ``lorimp_tx`` in ``spice/lorimp_tx.spice``. It contains the drawn core ``tx_core`` (clock receiver, two delay cells, impulse former, BPSK modulator and both output drivers), the power header with its MIM decoupling, and the pulse shaper (two MIM coupling capacitors and the shunt inductor).
+
+Operation
+---------
+
+On each rising CLK edge the core forms two edges, an early one (X) and a late one (Y), whose spacing grows with VCTRL. The modulator steers both edges into the driver of the selected polarity and holds the other driver at rest. The output gate of that driver is active between the two edges, so DRVP rises (DATA = 1) or DRVN falls (DATA = 0) for that window. The coupling capacitor and the shunt inductor differentiate the driver pulse into OUT, which gives a positive-first monocycle for DATA = 1 and a negative-first one for DATA = 0. The falling CLK edge sends nothing.
+
+VCTRL also loads the last edges of each driver through switched capacitors, so the driver's edges slow as the pulse widens, and the monocycle keeps its shape over the band.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - CLK
+     - input
+     - pulse clock, one pulse per rising edge, 10 MHz nominal
+   * - EN
+     - input
+     - high turns the header on and opens the steering
+   * - DATA
+     - input
+     - 1 gives a positive-first monocycle, 0 a negative-first one
+   * - VCTRL
+     - analog input
+     - 0 to VDD, high impedance, 9 pF to VSS inside the IP; a higher voltage gives a longer pulse
+   * - OUT
+     - RF output
+     - monocycle into 50 ohm, DC-grounded by the shunt inductor
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Requirement
+     - Value
+   * - EN rises before the first rising CLK edge that must give a full pulse
+     - at least 20 ns
+   * - DATA or EN changes away from either CLK edge
+     - at least 5 ns
+   * - CLK edges (10 to 90%), through 50 ohm
+     - 200 ps or faster
+   * - Zero crossing of the monocycle after the rising CLK edge (extracted core, band pulses)
+     - 1.0 ns at tt, 1.4 ns at ss_cold
+
+When EN falls, both branches are clamped at once, so no weakened pulse goes out while the rails decay. DATA may change in either half of the clock.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - VCTRL source
+     - 0 to VDD, through up to 10 kohm
+   * - OUT load
+     - 50 ohm with up to 150 fF of pad
+   * - Shunt inductor
+     - 33 nH or more, Q of 10 or more at 4 GHz
+
+The shunt inductor is not a kit device. The IP models it as 33 nH with 82.9 ohm in series (Q = 10 at 4 GHz), and you must supply it on chip or in the package. A smaller inductance lengthens the tail after each pulse, and below about 22 nH a third lobe passes 10% of the peak and the duration jumps.
+
+Setting the duration
+--------------------
+
+You set the duration with VCTRL. The curves below come from the extracted core at the five corners (``python3 -m lorimp.curves``, nine settings from 0 to VDD at each corner). The corner moves the curve, so you must find the setting for a wanted duration on each die, for example by measuring the spectrum.
+
+.. image:: duration_vctrl.png
+
+The settings that give 210, 235 and 260 ps on the nominal extracted core are recorded in ``lorimp/band_settings.toml`` (``make band``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 210 ps
+     - 235 ps
+     - 260 ps
+     - Shortest pulse
+   * - tt (1.80 V, 27 C)
+     - 0.29 V
+     - 0.45 V
+     - 0.58 V
+     - 177 ps
+   * - ff_cold (1.98 V, -40 C)
+     - 0.72 V
+     - 0.86 V
+     - 0.97 V
+     - 130 ps
+   * - ff_hot (1.98 V, 85 C)
+     - 0.60 V
+     - 0.82 V
+     - 1.01 V
+     - 164 ps
+   * - ss_cold (1.62 V, -40 C)
+     - not reached
+     - not reached
+     - not reached
+     - 327 ps at 0.28 V
+   * - ss_hot (1.62 V, 85 C)
+     - not reached
+     - not reached
+     - not reached
+     - 285 ps at 0.17 V
+
+At the slow corners the shortest pulse is longer than 260 ps, so the band is not reached there.
+
+Electrical characteristics
+--------------------------
+
+Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corners. Rows marked *extracted* are transistor runs of the extracted core (C only) with the header and the shaper as schematics. Rows marked *model* come from the model below, whose parameters are taken from the extracted core's driver waveforms. Unless stated, the figures come from ``signoff run signoff/lorimp.toml`` on the commit that this datasheet belongs to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 21 18
+
+   * - Parameter
+     - Limit
+     - tt
+     - Worst corner
+     - Source
+   * - Shortest duration that VCTRL reaches
+     - at most 210 ps
+     - 177 ps
+     - 327 ps (ss_cold), missed
+     - extracted
+   * - Longest duration that VCTRL reaches
+     - at least 260 ps
+     - 512 ps
+     - 393 ps (ff_hot)
+     - extracted
+   * - Peak-to-peak into 50 ohm over the band
+     - at least 100 mV
+     - 287 mV
+     - 177 mV (ss_hot)
+     - extracted
+   * - Peak-to-peak difference between polarities
+     - at most 10%
+     - 3.7%
+     - 19.9% (ss_hot), missed
+     - extracted
+   * - Same, ten mismatch samples
+     - at most 10%
+     - 7.3%
+     - 23.6% (ss_hot), missed
+     - extracted
+   * - Energy per pulse at 10 MHz, VCTRL = VDD
+     - at most 12 pJ
+     - 11.45 pJ
+     - tt only
+     - extracted
+   * - First pulse after EN, duration error
+     - at most 10%
+     - 0.75%
+     - 2.3% (ss_cold)
+     - extracted
+   * - First pulse after EN, amplitude error
+     - at most 10%
+     - 0.11%
+     - 0.18% (ss_cold)
+     - extracted
+   * - Supply current with EN low, clock running
+     - at most 1 uA
+     -
+     - 0.023 uA (ff_hot only)
+     - extracted
+   * - Spectral lines under the continuum in 1 MHz, PRBS-15 BPSK, with mismatch
+     - at least 10 dB
+     - 1.7 dB
+     - -0.6 dB (ss_cold), missed
+     - model
+   * - Model duration against transistors
+     - at most 8%
+     - 0.7%
+     - 0.7% (ss_cold)
+     - model
+   * - Edge jitter added by the core, estimate from .noise
+     - below 2 ps rms
+     - 0.54 ps
+     - 0.84 ps (ss_hot)
+     - schematic stages
+   * - Spectral peak of the 210 to 260 ps pulses
+     - 3.1 to 5 GHz
+     - 2.91 to 4.43 GHz
+     - 2.60 GHz (ss_cold), missed
+     - extracted
+
+The line margin is set by the difference between the two polarities. The skew and width difference between them are 7 and 18 ps at tt on the nominal circuit and vary by about 10 ps rms with mismatch, and the design notes give the cause. The spectral lines are therefore 2 to 10 dB under the continuum, against the 10 dB that the specification asks for.
+
+Pulse and spectrum
+------------------
+
+At tt and VCTRL = 0.45 V the extracted core gives the two monocycles below (``make pulse``).
+
+.. image:: monocycle.png
+
+The model predicts the spectrum of a PRBS-15 BPSK train at 10 MHz at full amplitude. The plot shows the continuum and the discrete 10 MHz lines in 1 MHz against the indoor UWB emission limits of FCC Part 15 Subpart F, section 15.517, for a 0 dBi antenna (``python3 -m lorimp.spectrum``). In the band the continuum peaks at -70 dBm in 1 MHz, about 29 dB under the -41.3 dBm limit, so you can raise the pulse rate or the gain of the antenna. Below 1.61 GHz the continuum comes within 1.3 dB over the -75.3 dBm limit of the 0.96 to 1.61 GHz band, so you need at least 2 dB of roll-off there from the antenna or a filter.
+
+.. image:: spectrum.png
+
+The model
+~~~~~~~~~
+
+``lorimp/model.py`` describes each polarity as y(t) = -2a²A·(t - t0)·exp(-a²(t - t0)²), whose duration is 3.91/a and whose spectral peak lies at 0.88 over the duration. The model bench (``python3 -m lorimp.benches.model``, run by signoff at every corner) takes its parameters from block runs at the same corner:
+
+* each driver's DRV waveform from a transient of the extracted core, at the three band settings and in ten fixed-seed mismatch samples at the middle one,
+* the shaper's transfer function from OUT to each DRV, with the idle driver held and the 50 ohm and pad load, from an AC run of the shaper,
+* the edge jitter from the jitter estimate of each stage.
+
+Each DRV waveform is passed through the transfer function, and a and A are fitted to the duration and peak-to-peak of the result, and t0 to its zero crossing. The spectrum of the train is the exact sum of all 32767 pulses at each 10 MHz line from 3.1 to 5 GHz and at eight continuum frequencies beside each line, read in 1 MHz. The bench also simulates the transistor pulse at the same VCTRL and prints the difference in duration.
+
+Energy in bursts
+----------------
+
+The figure that matters for a duty-cycled radio is the energy per pulse when EN wakes the core just before each burst. The header must first charge the 47 pF of rail decoupling, about 160 pJ from empty rails, and each pulse then costs about 10 pJ at VCTRL = 0.45 V. The plot gives the energy per pulse against burst length for bursts from empty rails and after sleeps of 10 us, 1 ms and 1 s with EN low and the clock running (``python3 -m lorimp.burst``, tt, extracted core). Only the 32-pulse burst from empty rails is simulated whole (``benches/burst.sp``, 15.35 pJ a pulse). The other points are computed from that run's wake and settled energies, a simulated 10 us sleep that gives the rail decay, and the measured standby current, and they include the standby energy of the sleep.
+
+.. image:: energy_burst.png
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Case
+     - 1 pulse
+     - 8 pulses
+     - 32 pulses
+     - 1000 pulses
+   * - empty rails
+     - 174 pJ
+     - 30.7 pJ
+     - 15.4 pJ (simulated)
+     - 10.5 pJ
+   * - after 10 us
+     - 66 pJ
+     - 17.3 pJ
+     - 12.1 pJ
+     - 10.4 pJ
+   * - after 1 ms
+     - 137 pJ
+     - 26.2 pJ
+     - 14.3 pJ
+     - 10.4 pJ
+   * - after 1 s
+     - 302 pJ
+     - 46.7 pJ
+     - 19.4 pJ
+     - 10.6 pJ
+
+Past 1 ms the rails are computed from an exponential fitted to the end of the 10 us sleep. Leakage falls faster than the rail voltage, so these wake energies are probably a few percent high.
+
+Layout
+------
+
+The drawn core is 116 by 65 um, in three rows, with the tunable and reference paths and the two drivers drawn alike. It is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (``signoff run signoff/tx_core.toml``). The header, its decoupling, the shaper and the inductor are not drawn.
+
+.. image:: core_layout.png
