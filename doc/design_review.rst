@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, against the specification alone, and the faults found were fixed in the plan. A second reading of the plan added cases S1 to S3, and the first circuit added S4. S1 and S4 could not be fixed within the first plan, so the impulse is now formed in the output stage from two steered edges, and that second plan was reviewed again (cases V1 to V5). The table keeps each failing case, its severity, the fix and the bench or run that covers it. A cover marked *not built yet* stands in ``signoff/pending``.
+The plan was reviewed before design work started, against the specification alone, and the faults found were fixed in the plan. A second reading of the plan added cases S1 to S3, and the first circuit added S4. S1 and S4 could not be fixed within the first plan, so the impulse is now formed in the output stage from two steered edges, and that second plan was reviewed again (cases V1 to V5). The table keeps each failing case, its severity, the fix and the bench or run that covers it. A cover that is not met stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work started, against the specification alon
      - The model took the monocycle width from W and the driver edge only and left out the output network. Its duration then differs from the transistors by 14 to 71%.
      - high
      - The model passes the block-simulated driver waveform through the shaper's transfer function before it fits the monocycle.
-     - Row model_agreement (*not built yet*).
+     - Row model_agreement at every corner. The model bench simulates the transistor pulse at the same VCTRL, and at tt and ss_cold the model's duration is within 0.8% of it.
    * - R6
      - Where the lobes overlap, peak-to-peak depends on each branch's own pulse width. A 3 ps width difference between the P and P-bar paths moves it by 3.5 to 8%.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before design work started, against the specification alon
      - The line budget left out branch skew. The line-to-continuum ratio is 10·(ε² + tan²(πfτ)), so 3 ps of skew alone leaves 16.5 dB at 5 GHz.
      - medium
      - Branch skew held to 1 ps. The model carries the skew term.
-     - Tune bench (``skew_ps``), rows spectral_lines and spectral_lines_stretch (*not built yet*).
+     - Tune bench (``skew_ps``), model bench (each polarity's own zero crossing), rows spectral_lines and spectral_lines_stretch. Skew is not held to 1 ps, so both rows are missed (design notes).
    * - R8
      - When EN falls with the clock running, each pulse drains the decoupling, and weak, long pulses still go out for several cycles.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before design work started, against the specification alon
      - The exact spectrum of a PRBS-15 train on a fine grid is about 10¹¹ terms a corner, and ngspice's default maximum step would step quiet periods at 1 ps.
      - medium
      - The model sums the train exactly at the 10 MHz lines and at a sample of continuum frequencies. Every ``.tran`` sets its maximum step.
-     - Every bench deck (explicit maximum step). The model part is *not built yet*.
+     - Every bench deck (explicit maximum step). The model sums all 32767 pulses exactly by one FFT of each polarity's pulse positions, at 191 lines and 1528 continuum frequencies, in under a second.
    * - S1
      - With a fast driver, OUT is two narrow lobes W apart. At 260 ps and a 35 ps edge the spectrum peaks near 2.5 GHz, below the band, while duration, amplitude and polarity all pass. A model that fits a monocycle to the duration hides this.
      - high
@@ -76,7 +76,7 @@ The plan was reviewed before design work started, against the specification alon
      - The line margin took amplitudes and skew from runs without mismatch. A 4 ps width difference between polarities from mismatch leaves about 7 dB at 5 GHz while the model reports 20 dB.
      - high
      - The model takes each branch's amplitude and both edge times from block runs that include the fixed-seed mismatch samples, builds the two polarities separately and reports the worst margin.
-     - Row spectral_lines (*not built yet*). The rule is in the pending entry of the model bench.
+     - Model bench: three band settings on the nominal circuit and ten fixed-seed mismatch samples at the middle one, worst margin reported. Row spectral_lines at every corner.
    * - S4
      - The impulse travels as a pulse through the buffer, the pass-gate multiplexer and the driver. On the tune bench at tt (schematic) a pulse under about 140 ps at P died on the way, and the corner factors put the limit near twice that at ss. With W at 28 ps for VCTRL = 0, VCTRL below 1.35 V gave no output at all at tt.
      - high

@@ -171,22 +171,27 @@ def run(setting, name, template, extra, timeout=3600):
     preamble = setting.preamble()
     body = own_copies(lines[1:], setting.netlist)
     deck = [lines[0], *preamble, *absolute_includes(body), *extra, ".end"]
+    return parse_figures(execute(setting.folder, name, deck, timeout), special=False)
+
+
+def execute(folder, name, deck, timeout=3600):
+    """Write deck lines as NAME.sp in folder, run ngspice on it, return its output."""
     deck = [line for line in deck if line.strip().lower() != ".end"] + [".end"]
-    path = setting.folder / f"{name}.sp"
+    path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder,
-                                capture_output=True, text=True, timeout=timeout)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                stdin=subprocess.DEVNULL, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
     log = result.stdout + result.stderr
-    (setting.folder / f"{name}.log").write_text(log)
+    (Path(folder) / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}; see {name}.log")
     for line in log.splitlines():
         if line.startswith("Error") or "failed!" in line or "Timestep too small" in line:
             raise SimulationError(f"{name}: {line.strip()}")
-    return parse_figures(result.stdout, special=False)
+    return result.stdout
 
 
 def parse_figures(text, special=True):

@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from lorimp import measure
-from lorimp.bench import Setting, SimulationError, absolute_includes, defined, own_copies, parse_figures
+from lorimp.bench import (Setting, SimulationError, absolute_includes, defined, execute, own_copies,
+                          parse_figures)
 from lorimp.benches.tune import recorded_band
 from lorimp.corners import ROOT
 
@@ -236,21 +236,8 @@ def mim_deck(sizes):
 # Runs
 def run_ngspice(folder, name, lines, timeout=3600):
     """Run one deck in folder and return its wall time; raise on any failure."""
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines + [".end"]) + "\n")
     start = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                stdin=subprocess.DEVNULL, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}; see {folder / name}.log")
-    for line in log.splitlines():
-        if line.startswith("Error") or "failed!" in line or "Timestep too small" in line:
-            raise SimulationError(f"{name}: {line.strip()}")
+    execute(folder, name, lines, timeout)
     return time.monotonic() - start
 
 

@@ -6,7 +6,7 @@ import numpy as np
 
 from lorimp import measure
 
-# duration of the monocycle between its outer 10% crossings is 3.91/a
+# outer 10% crossings of the monocycle lie 3.91/a apart
 DURATION_FACTOR = 3.91
 PERIOD = 100e-9
 BANDWIDTH = 1e6
@@ -44,7 +44,7 @@ class Polarity:
 
     @property
     def peak_to_peak(self):
-        # lobe peaks at t0 -+ 1/(a·sqrt 2)
+        # lobe peaks lie at t0 -+ 1/(a·sqrt 2)
         return 2 * math.sqrt(2) * math.exp(-0.5) * self.a * abs(self.amplitude)
 
     def wave(self, time):
@@ -93,7 +93,7 @@ class Train:
         self.where_positive = np.flatnonzero(self.data > 0)
         self.where_negative = np.flatnonzero(self.data < 0)
 
-        # Σ exp(-j2πmk/N) over each polarity's pulses, for every bin m of the period
+        # sum exp(-j2πmk/N) over each polarity's pulses, for every bin m
         self.sums_positive = np.fft.fft((self.data > 0).astype(float))
         self.sums_negative = np.fft.fft((self.data < 0).astype(float))
 
@@ -174,7 +174,7 @@ def shaped(time, drive, response):
     grid = np.arange(time[0], time[-1], RESAMPLE_STEP)
     samples = np.interp(grid, time, drive)
 
-    # pad to four times the window so the high-pass tail does not wrap round
+    # Pad to four times the window, because the high-pass tail would otherwise wrap round.
     length = 1 << int(math.ceil(math.log2(4 * grid.size)))
     frequency = np.fft.rfftfreq(length, RESAMPLE_STEP)
     out = np.fft.irfft(np.fft.rfft(samples, length) * response(frequency), length)[:grid.size]

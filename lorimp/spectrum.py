@@ -75,7 +75,7 @@ def main():
     setting = Setting(args.corner, args.folder, args.extracted)
     vctrl = tune.recorded_band(setting.corner)[1]
 
-    # block runs of the model at the middle band setting
+    # run the model's blocks at the middle band setting
     print(f"model spectrum at {setting.corner}, VCTRL = {vctrl:.4f} V, extracted core", flush=True)
     responses = model_bench.shaper_response(setting.moved("shaper"))
     jitter_rms = jitter.estimate(setting.leaves("jitter"))
@@ -83,7 +83,7 @@ def main():
     figures = model_bench.evaluate(trace, responses, jitter_rms)
     model_bench.report("nominal", figures)
 
-    # lines and continuum against the mask
+    # compare lines and continuum with the mask
     train = model.Train(figures["polarities"][1], figures["polarities"][-1], jitter_rms)
     frequency, lines, continuum = spectrum(train)
     mask = np.array([mask_at(value) for value in frequency])

@@ -14,7 +14,7 @@ WINDOW = 4e-9
 SAMPLES = 10
 WORKERS = 2
 PROBES = ("v(out)", "v(xtx.drvp)", "v(xtx.drvn)")
-# the positive pulse fires on the first CLK edge and the negative on the second
+# fire the positive pulse on the first CLK edge, the negative on the second
 EDGES = {1: FIRST_EDGE, -1: FIRST_EDGE + PERIOD}
 DRIVES = {1: "v(xtx.drvp)", -1: "v(xtx.drvn)"}
 
@@ -73,7 +73,7 @@ def shaper_response(setting):
 def _interpolator(frequency, values):
     def response(f):
         f = np.asarray(f, float)
-        # zero at DC through the shunt inductor, and nothing past the AC run
+        # hold zero at DC, where the shunt inductor shorts OUT, and past the AC run
         grid = np.concatenate([[0.0], frequency])
         table = np.concatenate([[0.0], values])
         inside = np.interp(f, grid, table.real) + 1j * np.interp(f, grid, table.imag)
@@ -130,13 +130,13 @@ def main():
     print(f"model at {setting.corner}: band settings "
           + ", ".join(f"{value:.4f}" for value in settings) + " V", flush=True)
 
-    # shaper transfer and jitter, each from its own block run
+    # run the shaper and jitter blocks
     responses = shaper_response(setting.moved("shaper"))
     print("shaper transfer from its AC run", flush=True)
     jitter_rms = jitter.estimate(setting.leaves("jitter"))
     print(f"jitter estimate {jitter_rms * 1e12:.3f} ps rms", flush=True)
 
-    # nominal circuit at the three band settings, samples at the middle one
+    # run the nominal band settings and the samples at the middle one
     distinct = sorted(set(settings))
     jobs = [(setting.moved(f"nominal_{index + 1}"), "nominal", value, "nominal")
             for index, value in enumerate(distinct)]
