@@ -17,7 +17,7 @@ Ven ensource 0 PWL(0 0 30n 0 30.1n {vdd} 3225n {vdd} 3225.1n 0)
 Ren ensource en 1k
 
 * middle of the band at tt (235 ps)
-Vvctrl vctrlsource 0 0.45
+Vvctrl vctrlsource 0 0.69
 Rvctrl vctrlsource vctrl 10k
 
 * transmitter into the antenna load and pad

@@ -122,6 +122,40 @@ A minimum-length header leaks at ff_hot
 
 The device table (``make tables``) gives 44 nA/um off current for a 0.15 um pfet_01v8 at ff_hot and 0.14 nA/um at 0.18 um. A 190 um header at 0.15 um would leak 8 uA against the 1 uA limit. The header switches use l = 0.18.
 
+Minimum-size splitters spread the polarities with mismatch
+----------------------------------------------------------
+
+The model bench first gave 7.4 to 7.9 dB of line margin on the nominal circuit at tt and 1.7 dB over its ten mismatch samples (extracted core, ``signoff sim signoff/lorimp.toml model --corner tt``), against the 10 dB row. The samples spread W_P - W_N by about 10 ps rms. A 10 dB margin at 5 GHz needs the skew and the width difference within about 3 ps in every sample, because the line ratio is about 10·(ε² + tan²(πfτ) + [sin(πfδ)/(2·sin(πfW))]²).
+
+The cause was found by giving the kit's mismatch to one group of devices at a time (the bench's own deck with renamed copies of the kit's transistor models, VCTRL 0.45 V, seeds 1 to 10):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - W_P - W_N, rms
+     - Skew, rms
+   * - native switches of the drivers
+     - 0.22 ps
+     - 0.15 ps
+   * - bpsk_modulator
+     - 8.77 ps
+     - 7.05 ps
+   * - drivers without their switches
+     - 1.75 ps
+     - 0.65 ps
+   * - receiver, delay cells and impulse former
+     - 1.00 ps
+     - 0.20 ps
+
+The native switches contribute little, because the tuned delays of each path cancel in the window. The phase splitters were 1 um n and 3 um p, and each carries the edges of one branch only, so its threshold mismatch goes straight into the window of that branch. Shifting each modulator device by its own sigma put 6.7 ps on W_P - W_N from the YB pull-down alone. Three attempts followed, each on the extracted core at tt (``signoff sim`` of the tune, model, energy and bpsk benches):
+
+#. Splitters at 4 um n and 12 um p. The sample spread fell to 2.4 ps for W_P - W_N and 1.2 ps for the skew, but the nominal skew moved to about -9.5 ps and the margin was 4.6 dB.
+#. The P steering trimmed on the extracted core as well, with its XB stack from 8 to 6.5 um and the YP pull-up from 14 to 12.15 um, because the finger count moves the edges through the wiring. Skew 2.2 ps, width difference 2.7 ps, margin 13.3 dB, 11.76 pJ.
+#. The two pull-downs that close the windows (YB and YN) at 8 um, and the YP pull-up retrimmed to 11.7 um. Skew 2.2 ps, width difference 1.7 ps, margin 16.2 dB over the ten samples (20.8 to 23.7 dB on the nominal circuit), 11.83 pJ, no bit errors.
+
+The third is built. It costs 0.38 pJ of energy and moves the band at tt from 0.29 to 0.58 V up to about 0.59 to 0.78 V. It also shortens every window, so the shortest settings now fall under the propagation limit: at tt VCTRL up to about 0.23 V gives no full pulse of both polarities, and at ff_cold VCTRL = 0 does not either. The shortest full pulse (duration_short) is unchanged in kind and still meets the row at tt and ff. The skew and width rows of 1.5 ps are still missed, and at ff_cold the N pulse of the 260 ps setting has a shelf of 3 to 5 mV near zero between its lobes, which moves its measured zero crossing by about 35 ps. The model therefore places each monocycle halfway between its outer 10% crossings and not at its zero crossing.
+
 A least-squares monocycle overstated the duration
 --------------------------------------------------
 

@@ -100,13 +100,17 @@ def _pulse(time, value, start, stop, floor):
 
 def duration(time, value, start, stop, floor=1e-3):
     """Span between the outer crossings of 10% of the peak magnitude, in seconds."""
+    leading, trailing = outer_crossings(time, value, start, stop, floor)
+    return trailing - leading
+
+
+def outer_crossings(time, value, start, stop, floor=1e-3):
+    """Times of the first and last crossings of 10% of the peak magnitude."""
     time, value, above, level = _pulse(time, value, start, stop, floor)
     first, last = above[0], above[-1]
     if first == 0 or last == value.size - 1:
         raise TraceError("the pulse is cut by its window")
-    leading = _crossing(time, value, first - 1, level)
-    trailing = _crossing(time, value, last, level)
-    return trailing - leading
+    return _crossing(time, value, first - 1, level), _crossing(time, value, last, level)
 
 
 def peak_to_peak(time, value, start, stop, floor=1e-3):

@@ -182,14 +182,18 @@ def shaped(time, drive, response):
 
 
 def fit(time, value, sign):
-    """The monocycle of the pulse's own duration, peak-to-peak and zero crossing."""
+    """The monocycle of the pulse's own outer 10% crossings and peak-to-peak.
+
+    t0 is taken halfway between the crossings, where the monocycle has its zero.
+    A shelf near zero between the lobes would move a measured zero crossing by tens
+    of picoseconds.
+    """
     try:
-        duration = measure.duration(time, value, time[0], time[-1])
+        leading, trailing = measure.outer_crossings(time, value, time[0], time[-1])
         span = measure.peak_to_peak(time, value, time[0], time[-1])
-        zero = measure.zero_crossing(time, value, time[0], time[-1])
     except measure.TraceError as error:
         raise ModelError(f"the shaped pulse cannot be fitted: {error}") from None
-    return Polarity.from_duration(duration, span, zero, sign)
+    return Polarity.from_duration(trailing - leading, span, 0.5 * (leading + trailing), sign)
 
 
 def duration_error_pct(model, transistor):

@@ -111,7 +111,7 @@ def report(label, figures):
     (tp, ap), (tn, an) = figures["transistor"][1], figures["transistor"][-1]
     print(f"{label}: model {positive.duration * 1e12:.1f} / {negative.duration * 1e12:.1f} ps, "
           f"{positive.peak_to_peak * 1e3:.1f} / {negative.peak_to_peak * 1e3:.1f} mV, "
-          f"zero crossings {positive.delay * 1e12:.1f} / {negative.delay * 1e12:.1f} ps; "
+          f"centres {positive.delay * 1e12:.1f} / {negative.delay * 1e12:.1f} ps; "
           f"transistors {tp * 1e12:.1f} / {tn * 1e12:.1f} ps, {ap * 1e3:.1f} / {an * 1e3:.1f} mV; "
           f"imbalance {figures['imbalance']:.2f}%, "
           f"line margin {figures['margin']:.2f} dB at {figures['frequency'] / 1e9:.2f} GHz, "
