@@ -16,7 +16,7 @@ XN, YN ─[output_driver_n: tuned stage, NAND replica, buffers, tuned stage, NAN
                                      [pulse_shaper] C_P, C_N ─ OUT, 33 nH shunt (Q 10) to VSS ┘
 ```
 
-On the rising CLK edge X falls and Y rises. The tunable delay cell loads its rising edge with an NMOS capacitor switched by VCTRL, so the gap between the two edges grows with VCTRL. The modulator steers both edges into one driver and clamps the other driver's inputs at their rest levels. The output gate forms the pulse from the two edges: DRVP = NOR is high, or DRVN = NAND is low, for the window between them. No narrow pulse travels before the output gate, so every VCTRL setting gives a pulse at every corner.
+On the rising CLK edge X falls and Y rises. The tunable delay cell loads its rising edge with an NMOS capacitor switched by VCTRL, so the gap between the two edges grows with VCTRL. The modulator steers both edges into one driver and clamps the other driver's inputs at their rest levels. The output gate forms the pulse from the two edges: DRVP = NOR is high, or DRVN = NAND is low, for the window between them. No narrow pulse travels before the output gate. The phase splitters of the modulator are sized against threshold mismatch, because each carries the edges of one branch only, and the steering is trimmed on the extracted core so that both polarities have the same width and timing. The shortest windows then fall under what the output gate can pass, so the lowest VCTRL settings (up to about 0.23 V at tt) give no full pulse.
 
 Each driver path passes two VCTRL-tuned stages of the delay cell's kind, one on a rising and one on a falling edge, so the tuned delay cancels in the window and only the slope of the last edge grows with VCTRL. The two tuned stages are equal, and the first drives a replica of the output gate, so the cancellation holds over the whole VCTRL range. The series MIM caps differentiate the driver pulse into the 50 ohm load.
 
