@@ -5,7 +5,7 @@ This page is written by ``make crossings`` (``python3 -m lorimp.crossings``) and
 
 The named corners of the limits file move process, supply, temperature and the passives together. The runs below take each block design bench in ``benches/design/`` once to the crossings that the specification's ranges also allow, on the schematic. They run outside CI, so a failure here gates nothing, and you must read the table to see where a block stops working.
 
-You can repeat the runs with ``make crossings``, which writes this page. Each run has its own folder in ``build/crossings/CROSSING/BENCH/``, and the whole set took 8.0 minutes on 3 cores.
+You can repeat the runs with ``make crossings``, which writes this page. Each run has its own folder in ``build/crossings/CROSSING/BENCH/``, and the whole set took 15.6 minutes on 3 cores.
 
 Crossings
 ---------
@@ -33,41 +33,41 @@ bpsk_modulator (``benches/design/bpsk_modulator.sp``)
 +-----------------------+-----------+---------------------+---------------------+----------------------+
 | Figure                | slow_cold | fast_hot_low_supply | slow_devices_low_rc | fast_devices_high_rc |
 +=======================+===========+=====================+=====================+======================+
-| delay_xp_ps           | 187.5     | 145                 | 146.7               | 117                  |
+| delay_xp_ps           | 127.8     | 97.21               | 102.9               | 76.33                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| delay_xn_ps           | 212.7     | 144.2               | 167.5               | 122                  |
+| delay_xn_ps           | 154.1     | 104.9               | 119.6               | 88                   |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| delay_yp_ps           | 197.1     | 156                 | 171.5               | 129.1                |
+| delay_yp_ps           | 108.9     | 78.94               | 85.8                | 62.67                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| delay_yn_ps           | 205.8     | 165.2               | 170.6               | 125.6                |
+| delay_yn_ps           | 133.2     | 98                  | 103.2               | 74.6                 |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| skew_x_ps             | -25.2     | 0.798               | -20.81              | -4.992               |
+| skew_x_ps             | -26.31    | -7.69               | -16.69              | -11.67               |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| skew_y_ps             | -8.664    | -9.214              | 0.916               | 3.537                |
+| skew_y_ps             | -24.31    | -19.06              | -17.41              | -11.93               |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| skew_max_ps           | 25.2      | 9.214               | 20.81               | 4.992                |
+| skew_max_ps           | 26.31     | 19.06               | 17.41               | 11.93                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| out_data_fall_high_mv | 4.487     | 3.889               | 5.298               | 5.683                |
+| out_data_fall_high_mv | 4.607     | 5.07                | 6.89                | 6.301                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| out_data_rise_low_mv  | 4.943     | 4.113               | 4.995               | 6.596                |
+| out_data_rise_low_mv  | 4.943     | 4.111               | 4.991               | 6.599                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| out_en_fall_high_mv   | 1.052     | 2.018               | 1.895               | 2.881                |
+| out_en_fall_high_mv   | 1.052     | 2.023               | 1.904               | 2.877                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| out_en_rise_low_mv    | 1.598     | 1.412               | 1.565               | 1.857                |
+| out_en_rise_low_mv    | 1.598     | 1.412               | 1.563               | 1.861                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| out_data_fall_low_mv  | 3.175     | 3.154               | 3.536               | 4.809                |
+| out_data_fall_low_mv  | 3.159     | 3.176               | 3.53                | 4.813                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| out_data_rise_high_mv | 8.252     | 6.167               | 9.275               | 8.932                |
+| out_data_rise_high_mv | 8.253     | 6.167               | 9.256               | 8.933                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| out_en_fall_low_mv    | 0.7206    | 1.134               | 1.086               | 1.606                |
+| out_en_fall_low_mv    | 0.7207    | 1.133               | 1.082               | 1.607                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| out_en_rise_high_mv   | 7.973     | 6.068               | 9.089               | 8.64                 |
+| out_en_rise_high_mv   | 7.972     | 6.069               | 9.082               | 8.639                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| out_movement_max_mv   | 8.252     | 6.167               | 9.275               | 8.932                |
+| out_movement_max_mv   | 8.253     | 6.167               | 9.256               | 8.933                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| pp_first_p_mv         | 236.5     | 241.9               | 268.2               | 362.7                |
+| pp_first_p_mv         | 236.8     | 241                 | 266.9               | 357.6                |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
-| pp_disabled_mv        | 6.715e-05 | 0.0001128           | 0.0001135           | 0.0001083            |
+| pp_disabled_mv        | 7.239e-05 | 0.0001125           | 0.0001133           | 0.0001095            |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
 | measure_failures      | 0         | 0                   | 0                   | 0                    |
 +-----------------------+-----------+---------------------+---------------------+----------------------+
@@ -80,89 +80,89 @@ delay_cell (``benches/design/delay_cell.sp``)
 +===================+===========+=====================+=====================+======================+
 | vctrl_s0_mv       | 0         | 0                   | 0                   | 0                    |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s0_ps       | -0.896    | -0.078              | -0.312              | 0.033                |
+| delta_s0_ps       | -1.621    | 0.282               | -0.397              | 0.601                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s0_mv    | 0.9457    | 1.469               | 1.384               | 1.145                |
+| kickback_s0_mv    | 0.9658    | 1.515               | 1.41                | 1.19                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s1_mv       | 135       | 135                 | 150                 | 150                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s1_ps       | 8.8       | 8.248               | 6.191               | 7.232                |
+| delta_s1_ps       | 8.177     | 8.595               | 6.155               | 7.801                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s1_mv    | 1.081     | 1.658               | 1.583               | 1.306                |
+| kickback_s1_mv    | 1.104     | 1.705               | 1.611               | 1.354                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s2_mv       | 270       | 270                 | 300                 | 300                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s2_ps       | 29.32     | 18.51               | 15.81               | 16.35                |
+| delta_s2_ps       | 28.58     | 18.84               | 15.77               | 16.87                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s2_mv    | 1.243     | 1.869               | 1.805               | 1.484                |
+| kickback_s2_mv    | 1.266     | 1.918               | 1.835               | 1.534                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s3_mv       | 405       | 405                 | 450                 | 450                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s3_ps       | 61.92     | 31.41               | 28.46               | 27.83                |
+| delta_s3_ps       | 61.25     | 31.69               | 28.36               | 28.37                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s3_mv    | 1.417     | 2.1                 | 2.045               | 1.678                |
+| kickback_s3_mv    | 1.443     | 2.152               | 2.08                | 1.728                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s4_mv       | 540       | 540                 | 600                 | 600                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s4_ps       | 114       | 48.53               | 46.15               | 43.24                |
+| delta_s4_ps       | 114.2     | 48.87               | 46.06               | 43.76                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s4_mv    | 1.608     | 2.347               | 2.307               | 1.885                |
+| kickback_s4_mv    | 1.636     | 2.403               | 2.345               | 1.937                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s5_mv       | 675       | 675                 | 750                 | 750                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s5_ps       | 183.4     | 71.75               | 72.03               | 64.39                |
+| delta_s5_ps       | 188.5     | 72.16               | 72.02               | 65.12                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s5_mv    | 1.826     | 2.616               | 2.59                | 2.109                |
+| kickback_s5_mv    | 1.859     | 2.676               | 2.634               | 2.164                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s6_mv       | 810       | 810                 | 900                 | 900                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s6_ps       | 257.5     | 101.5               | 107.8               | 92.67                |
+| delta_s6_ps       | 265.6     | 102.9               | 109                 | 94.42                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s6_mv    | 2.091     | 2.924               | 2.907               | 2.354                |
+| kickback_s6_mv    | 2.132     | 2.988               | 2.957               | 2.413                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s7_mv       | 945       | 945                 | 1050                | 1050                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s7_ps       | 325.7     | 134.8               | 150.9               | 126.5                |
+| delta_s7_ps       | 332.7     | 138.7               | 155.9               | 130.5                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s7_mv    | 2.404     | 3.262               | 3.285               | 2.64                 |
+| kickback_s7_mv    | 2.458     | 3.334               | 3.347               | 2.704                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s8_mv       | 1080      | 1080                | 1200                | 1200                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s8_ps       | 381.4     | 166.3               | 194.6               | 159.9                |
+| delta_s8_ps       | 387.6     | 172.5               | 201.9               | 165.1                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s8_mv    | 2.75      | 3.591               | 3.728               | 2.967                |
+| kickback_s8_mv    | 2.815     | 3.668               | 3.801               | 3.036                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s9_mv       | 1215      | 1215                | 1350                | 1350                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s9_ps       | 422.8     | 192.6               | 231                 | 187.1                |
+| delta_s9_ps       | 428.6     | 199.3               | 238                 | 192.1                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s9_mv    | 3.1       | 3.898               | 4.196               | 3.28                 |
+| kickback_s9_mv    | 3.171     | 3.981               | 4.277               | 3.355                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s10_mv      | 1350      | 1350                | 1500                | 1500                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s10_ps      | 451.7     | 213.5               | 258.3               | 207.4                |
+| delta_s10_ps      | 457.4     | 220.1               | 264.6               | 212                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s10_mv   | 3.433     | 4.145               | 4.609               | 3.55                 |
+| kickback_s10_mv   | 3.506     | 4.231               | 4.694               | 3.629                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s11_mv      | 1485      | 1485                | 1650                | 1650                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s11_ps      | 471.9     | 230.1               | 278.9               | 222.7                |
+| delta_s11_ps      | 477.6     | 236.4               | 284.7               | 227                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s11_mv   | 3.693     | 4.317               | 4.949               | 3.754                |
+| kickback_s11_mv   | 3.767     | 4.404               | 5.036               | 3.835                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s12_mv      | 1620      | 1620                | 1800                | 1800                 |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_s12_ps      | 486.6     | 243.6               | 294.8               | 234.7                |
+| delta_s12_ps      | 492.1     | 249.5               | 300.3               | 238.8                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_s12_mv   | 3.876     | 4.433               | 5.179               | 3.88                 |
+| kickback_s12_mv   | 3.951     | 4.522               | 5.267               | 3.963                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 | measure_failures  | 0         | 0                   | 0                   | 0                    |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_step_min_ps | 9.696     | 8.326               | 6.503               | 7.199                |
+| delta_step_min_ps | 14.52     | 8.313               | 6.552               | 7.2                  |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| delta_max_ps      | 486.6     | 243.6               | 294.8               | 234.7                |
+| delta_max_ps      | 492.1     | 249.5               | 300.3               | 238.8                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
-| kickback_mv       | 3.876     | 4.433               | 5.179               | 3.88                 |
+| kickback_mv       | 3.951     | 4.522               | 5.267               | 3.963                |
 +-------------------+-----------+---------------------+---------------------+----------------------+
 
 impulse_former (``benches/design/impulse_former.sp``)
@@ -173,141 +173,141 @@ impulse_former (``benches/design/impulse_former.sp``)
 +======================+===========+=====================+=====================+======================+
 | vctrl_s0_mv          | 0         | 0                   | 0                   | 0                    |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_s0_ps              | 31        | 18.37               | 21.19               | 16.3                 |
+| w_s0_ps              | 44.03     | 14.1                | 23.2                | 15.92                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_fall_s0_ps         | 47.36     | 57.74               | 47.17               | 44.13                |
+| x_fall_s0_ps         | 108       | 124                 | 111.5               | 95.81                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_rise_s0_ps         | 54.44     | 58.25               | 55.37               | 50.58                |
+| y_rise_s0_ps         | 168.9     | 133.5               | 138.4               | 113.2                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| falling_order_s0_ps  | 218       | 258                 | 255.8               | 193.7                |
+| falling_order_s0_ps  | 484.4     | 598.5               | 581.4               | 456.9                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_rise_s0_ps         | 62.59     | 68.32               | 64.72               | 55.97                |
+| x_rise_s0_ps         | 141.2     | 122.2               | 122.9               | 100.2                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_fall_s0_ps         | 619.3     | 698.8               | 690.7               | 526.5                |
+| y_fall_s0_ps         | 1109      | 1226                | 1236                | 931.1                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s1_mv          | 202.5     | 202.5               | 225                 | 225                  |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_s1_ps              | 62.69     | 36.58               | 37.25               | 30.35                |
+| w_s1_ps              | 75.63     | 32.6                | 39.36               | 29.99                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_fall_s1_ps         | 47.48     | 57.64               | 47.28               | 44.2                 |
+| x_fall_s1_ps         | 108.2     | 124                 | 111.5               | 95.79                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_rise_s1_ps         | 55.47     | 60.05               | 56.22               | 51.62                |
+| y_rise_s1_ps         | 169.2     | 134.6               | 138.7               | 113.7                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| falling_order_s1_ps  | 218.3     | 258.1               | 255.8               | 193.7                |
+| falling_order_s1_ps  | 484.8     | 598.7               | 581.5               | 457.1                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_rise_s1_ps         | 62.68     | 68.48               | 64.73               | 55.86                |
+| x_rise_s1_ps         | 141.2     | 122.3               | 122.9               | 100.1                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_fall_s1_ps         | 619.3     | 698.9               | 690.7               | 526.5                |
+| y_fall_s1_ps         | 1110      | 1226                | 1236                | 931.2                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s2_mv          | 405       | 405                 | 450                 | 450                  |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_s2_ps              | 125.8     | 60.83               | 61.57               | 49.29                |
+| w_s2_ps              | 138.4     | 57.46               | 63.74               | 49.18                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_fall_s2_ps         | 47.58     | 57.84               | 47.09               | 43.99                |
+| x_fall_s2_ps         | 108.3     | 124                 | 111.5               | 95.79                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_rise_s2_ps         | 56.98     | 62.85               | 57.61               | 53.31                |
+| y_rise_s2_ps         | 169.6     | 136.5               | 139.3               | 114.7                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| falling_order_s2_ps  | 220.9     | 258.8               | 256.4               | 194.1                |
+| falling_order_s2_ps  | 487.6     | 599.6               | 582.2               | 457.4                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_rise_s2_ps         | 62.65     | 68.29               | 64.73               | 55.99                |
+| x_rise_s2_ps         | 141.3     | 122.3               | 122.9               | 100.2                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_fall_s2_ps         | 619.4     | 699                 | 690.8               | 526.6                |
+| y_fall_s2_ps         | 1110      | 1226                | 1236                | 931.3                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s3_mv          | 607.5     | 607.5               | 675                 | 675                  |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_s3_ps              | 221.5     | 94.4                | 97.18               | 76.75                |
+| w_s3_ps              | 234.1     | 92.22               | 99.52               | 77.24                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_fall_s3_ps         | 47.58     | 57.87               | 47.23               | 44.21                |
+| x_fall_s3_ps         | 108.3     | 124                 | 111.5               | 95.8                 |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_rise_s3_ps         | 58.19     | 67.19               | 59.44               | 55.87                |
+| y_rise_s3_ps         | 170.2     | 139.1               | 140                 | 116.2                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| falling_order_s3_ps  | 228.1     | 260.8               | 258.7               | 195.4                |
+| falling_order_s3_ps  | 495.1     | 601.8               | 584.7               | 458.9                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_rise_s3_ps         | 62.52     | 68.53               | 64.79               | 55.96                |
+| x_rise_s3_ps         | 141.2     | 122.3               | 123                 | 100.1                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_fall_s3_ps         | 619.6     | 699.1               | 690.9               | 526.7                |
+| y_fall_s3_ps         | 1110      | 1226                | 1236                | 931.5                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s4_mv          | 810       | 810                 | 900                 | 900                  |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_s4_ps              | 330.6     | 139.9               | 149.1               | 116.7                |
+| w_s4_ps              | 343.3     | 139.2               | 151.8               | 118.1                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_fall_s4_ps         | 47.58     | 57.87               | 47.23               | 44.22                |
+| x_fall_s4_ps         | 108.3     | 124                 | 111.5               | 95.81                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_rise_s4_ps         | 58.89     | 72.22               | 61.5                | 59.36                |
+| y_rise_s4_ps         | 170.4     | 142.9               | 141.2               | 118.8                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| falling_order_s4_ps  | 244.8     | 265.4               | 264.3               | 198.6                |
+| falling_order_s4_ps  | 512.2     | 606.6               | 590.5               | 462.3                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_rise_s4_ps         | 62.72     | 68.45               | 64.8                | 56                   |
+| x_rise_s4_ps         | 141.3     | 122.3               | 123                 | 100.2                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_fall_s4_ps         | 619.8     | 699.4               | 691.1               | 526.8                |
+| y_fall_s4_ps         | 1111      | 1227                | 1237                | 931.8                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s5_mv          | 1012      | 1012                | 1125                | 1125                 |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_s5_ps              | 434.3     | 190.8               | 212.3               | 165.2                |
+| w_s5_ps              | 446.9     | 191.5               | 215.3               | 167.6                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_fall_s5_ps         | 47.58     | 57.88               | 47.23               | 44.22                |
+| x_fall_s5_ps         | 108.3     | 124                 | 111.5               | 95.81                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_rise_s5_ps         | 59.98     | 77.19               | 63.62               | 62.89                |
+| y_rise_s5_ps         | 170.8     | 146.5               | 142.1               | 121.4                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| falling_order_s5_ps  | 282       | 274.3               | 276.2               | 205.1                |
+| falling_order_s5_ps  | 549.7     | 615.5               | 602.8               | 468.9                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_rise_s5_ps         | 62.42     | 68.53               | 64.74               | 56.13                |
+| x_rise_s5_ps         | 141.3     | 122.4               | 123.1               | 100.2                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_fall_s5_ps         | 620       | 699.6               | 691.3               | 526.9                |
+| y_fall_s5_ps         | 1111      | 1227                | 1237                | 931.9                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s6_mv          | 1215      | 1215                | 1350                | 1350                 |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_s6_ps              | 520       | 233.8               | 269.8               | 207.8                |
+| w_s6_ps              | 532.4     | 236                 | 273.3               | 211.5                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_fall_s6_ps         | 47.58     | 57.84               | 47.23               | 44.22                |
+| x_fall_s6_ps         | 108.3     | 124                 | 111.5               | 95.81                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_rise_s6_ps         | 61.78     | 81.52               | 65.4                | 66.42                |
+| y_rise_s6_ps         | 171.8     | 149.9               | 143.2               | 124.2                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| falling_order_s6_ps  | 346.4     | 288                 | 297.1               | 215.8                |
+| falling_order_s6_ps  | 613.7     | 629.1               | 623.6               | 479.6                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_rise_s6_ps         | 62.62     | 68.59               | 64.86               | 55.9                 |
+| x_rise_s6_ps         | 141.5     | 122.5               | 123                 | 100.2                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_fall_s6_ps         | 619.9     | 699.9               | 691.5               | 527.1                |
+| y_fall_s6_ps         | 1111      | 1227                | 1237                | 932.1                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s7_mv          | 1418      | 1418                | 1575                | 1575                 |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_s7_ps              | 573.8     | 265                 | 310.6               | 237.2                |
+| w_s7_ps              | 586.4     | 268.2               | 314.6               | 241.9                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_fall_s7_ps         | 47.58     | 57.84               | 47.22               | 44.22                |
+| x_fall_s7_ps         | 108.3     | 124                 | 111.5               | 95.81                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_rise_s7_ps         | 64.3      | 84.37               | 67.24               | 69.4                 |
+| y_rise_s7_ps         | 172.9     | 152.2               | 144.3               | 126.7                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| falling_order_s7_ps  | 398.9     | 302.4               | 326.4               | 230.2                |
+| falling_order_s7_ps  | 665.6     | 643.4               | 652.4               | 493.9                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_rise_s7_ps         | 62.66     | 68.61               | 64.82               | 56.01                |
+| x_rise_s7_ps         | 141.5     | 122.3               | 123                 | 100.2                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_fall_s7_ps         | 619.6     | 700                 | 691.6               | 527.2                |
+| y_fall_s7_ps         | 1111      | 1227                | 1238                | 932.4                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s8_mv          | 1620      | 1620                | 1800                | 1800                 |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_s8_ps              | 603.7     | 287.5               | 338                 | 257                  |
+| w_s8_ps              | 616.3     | 291.3               | 342.3               | 262.4                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_fall_s8_ps         | 47.58     | 57.84               | 47.23               | 44.22                |
+| x_fall_s8_ps         | 108.3     | 124                 | 111.5               | 95.81                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_rise_s8_ps         | 65.19     | 85.94               | 68.36               | 71.06                |
+| y_rise_s8_ps         | 173.3     | 153.5               | 145                 | 128.1                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| falling_order_s8_ps  | 427.5     | 313.8               | 351.2               | 242.2                |
+| falling_order_s8_ps  | 693.9     | 654.6               | 676.9               | 505.7                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| x_rise_s8_ps         | 62.59     | 68.53               | 64.78               | 55.91                |
+| x_rise_s8_ps         | 141.4     | 122.3               | 123                 | 100.4                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| y_fall_s8_ps         | 619.6     | 700.1               | 691.6               | 527.2                |
+| y_fall_s8_ps         | 1111      | 1227                | 1238                | 932.5                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
 | measure_failures     | 0         | 0                   | 0                   | 0                    |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| edge_max_ps          | 65.19     | 85.94               | 68.36               | 71.06                |
+| edge_max_ps          | 173.3     | 153.5               | 145                 | 128.1                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_min_ps             | 31        | 18.37               | 21.19               | 16.3                 |
+| w_min_ps             | 44.03     | 14.1                | 23.2                | 15.92                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_max_ps             | 603.7     | 287.5               | 338                 | 257                  |
+| w_max_ps             | 616.3     | 291.3               | 342.3               | 262.4                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| w_step_min_ps        | 29.84     | 18.21               | 16.06               | 14.05                |
+| w_step_min_ps        | 29.93     | 18.5                | 16.16               | 14.08                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
-| falling_order_min_ps | 218       | 258                 | 255.8               | 193.7                |
+| falling_order_min_ps | 484.4     | 598.5               | 581.4               | 456.9                |
 +----------------------+-----------+---------------------+---------------------+----------------------+
 
 output_driver (``benches/design/output_driver.sp``)
@@ -318,391 +318,391 @@ output_driver (``benches/design/output_driver.sp``)
 +========================+===========+=====================+=====================+======================+
 | vctrl_s0_mv            | 0         | 0                   | 0                   | 0                    |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_swing_s0_pct      | 33.32     | 56.68               | 65.11               | 53.94                |
+| drvp_swing_s0_pct      | 25.32     | 24.51               | 29.14               | 26.55                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_swing_s0_pct      | 42.57     | 62.03               | 47.74               | 44.23                |
+| drvn_swing_s0_pct      | 26.65     | 15.49               | 17.82               | 13.22                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_p_s0_ps          | 465.1     | 362.3               | 401                 | 282.9                |
+| order_p_s0_ps          | 853.9     | 716.4               | 791                 | 572.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_n_s0_ps          | 445.5     | 333.8               | 406.1               | 279.9                |
+| order_n_s0_ps          | 907.1     | 716.8               | 831.3               | 588                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_p_s0_ps       | 182.1     | 146.6               | 159.2               | 136.7                |
+| duration_p_s0_ps       | 167.7     | 113.1               | 112.9               | 104.9                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_n_s0_ps       | 216.3     | 163.7               | 174.5               | 153.9                |
+| duration_n_s0_ps       | 204.5     | 157.9               | 158.3               | 139.7                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_p_s0_mv             | 147.3     | 207                 | 249.4               | 278.8                |
+| pp_p_s0_mv             | 118       | 102.5               | 136.9               | 152.6                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_n_s0_mv             | 172.2     | 207.2               | 189.1               | 223.8                |
+| pp_n_s0_mv             | 117.6     | 67.75               | 85.33               | 80.2                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_p_s0_pj         | 2.776     | 4.186               | 3.916               | 4.099                |
+| energy_p_s0_pj         | 2.732     | 4.038               | 3.698               | 3.922                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_n_s0_pj         | 2.771     | 3.787               | 3.682               | 3.855                |
+| energy_n_s0_pj         | 2.674     | 3.551               | 3.496               | 3.638                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s1_mv            | 202.5     | 202.5               | 225                 | 225                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_swing_s1_pct      | 50.17     | 69.84               | 74.22               | 65.46                |
+| drvp_swing_s1_pct      | 40.63     | 40.64               | 41.49               | 39.98                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_swing_s1_pct      | 68.16     | 78.72               | 64.16               | 62.12                |
+| drvn_swing_s1_pct      | 53.38     | 32.55               | 32.16               | 27.91                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_p_s1_ps          | 468       | 364.1               | 402.8               | 284.1                |
+| order_p_s1_ps          | 856.8     | 718.1               | 792.7               | 573.9                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_n_s1_ps          | 444.1     | 332.6               | 405                 | 279.2                |
+| order_n_s1_ps          | 905.8     | 715.8               | 830.3               | 587.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_p_s1_ps       | 212.6     | 170.5               | 177.4               | 157                  |
+| duration_p_s1_ps       | 199.3     | 129.9               | 130.4               | 121.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_n_s1_ps       | 244.2     | 186.8               | 167.5               | 152.9                |
+| duration_n_s1_ps       | 227       | 165.9               | 167.2               | 146.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_p_s1_mv             | 191       | 230.5               | 261.5               | 314.7                |
+| pp_p_s1_mv             | 167.7     | 159.1               | 181.3               | 218.7                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_n_s1_mv             | 236.4     | 239.7               | 236.2               | 294.1                |
+| pp_n_s1_mv             | 200.9     | 123.2               | 136.3               | 150.6                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_p_s1_pj         | 3.076     | 4.434               | 4.229               | 4.426                |
+| energy_p_s1_pj         | 3.026     | 4.272               | 4.003               | 4.238                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_n_s1_pj         | 3.144     | 4.062               | 4.033               | 4.224                |
+| energy_n_s1_pj         | 3.043     | 3.813               | 3.823               | 3.976                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s2_mv            | 405       | 405                 | 450                 | 450                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_swing_s2_pct      | 79.95     | 83.03               | 85.34               | 77.86                |
+| drvp_swing_s2_pct      | 74.14     | 61.74               | 60.97               | 58.03                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_swing_s2_pct      | 98.81     | 92.02               | 84.63               | 81.84                |
+| drvn_swing_s2_pct      | 96.51     | 59.76               | 58.15               | 52.27                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_n_s2_ps              | 139.9     | 86.7                | failed              | failed               |
+| w_n_s2_ps              | 127.2     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_s2_ps        | 79.5      | 69.8                | failed              | failed               |
+| drvn_fall_s2_ps        | 79.2      | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_s2_ps        | 83.5      | 62.2                | failed              | failed               |
+| drvn_rise_s2_ps        | 84.1      | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_to_w_s2_pct  | 56.83     | 80.51               | failed              | failed               |
+| drvn_fall_to_w_s2_pct  | 62.26     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_to_w_s2_pct  | 59.69     | 71.74               | failed              | failed               |
+| drvn_rise_to_w_s2_pct  | 66.12     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_p_s2_ps          | 472.7     | 366.2               | 404.9               | 285.4                |
+| order_p_s2_ps          | 861.5     | 720.3               | 794.9               | 575.2                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_n_s2_ps          | 445.7     | 332.5               | 404.9               | 279.1                |
+| order_n_s2_ps          | 907.8     | 715.8               | 830.3               | 587.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_p_s2_ps       | 265.2     | 199.7               | 207                 | 180                  |
+| duration_p_s2_ps       | 247.8     | 159.7               | 158.8               | 147.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_n_s2_ps       | 298.3     | 213                 | 197.2               | 179.5                |
+| duration_n_s2_ps       | 286.4     | 165.6               | 162.7               | 144.9                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_p_s2_mv             | 231.1     | 241.6               | 268.3               | 340.2                |
+| pp_p_s2_mv             | 223.3     | 212.6               | 232.7               | 288.5                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_n_s2_mv             | 261.7     | 252.6               | 275.6               | 352                  |
+| pp_n_s2_mv             | 261.1     | 196.6               | 216.4               | 253.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_p_s2_pj         | 3.463     | 4.668               | 4.561               | 4.762                |
+| energy_p_s2_pj         | 3.415     | 4.516               | 4.345               | 4.578                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_n_s2_pj         | 3.573     | 4.306               | 4.426               | 4.617                |
+| energy_n_s2_pj         | 3.552     | 4.107               | 4.217               | 4.371                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s3_mv            | 607.5     | 607.5               | 675                 | 675                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_swing_s3_pct      | 98.65     | 93.83               | 95.01               | 89.65                |
+| drvp_swing_s3_pct      | 97.15     | 82.98               | 82.19               | 78.42                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_swing_s3_pct      | 103.2     | 98.93               | 98.3                | 95.5                 |
+| drvn_swing_s3_pct      | 103.1     | 88.54               | 89.82               | 84.06                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_p_s3_ps              | 219.2     | 122.5               | 132.6               | failed               |
+| w_p_s3_ps              | 203.1     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_s3_ps        | 154.4     | 86.37               | 94.59               | failed               |
+| drvp_rise_s3_ps        | 152.5     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_s3_ps        | 63.34     | 62.9                | 57.24               | failed               |
+| drvp_fall_s3_ps        | 64.31     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_to_w_s3_pct  | 70.44     | 70.51               | 71.34               | failed               |
+| drvp_rise_to_w_s3_pct  | 75.12     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_to_w_s3_pct  | 28.89     | 51.35               | 43.17               | failed               |
+| drvp_fall_to_w_s3_pct  | 31.67     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_n_s3_ps              | 242.9     | 123.1               | 110.5               | 85.8                 |
+| w_n_s3_ps              | 232.7     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_s3_ps        | 82.8      | 73.5                | 68                  | 60                   |
+| drvn_fall_s3_ps        | 82.8      | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_s3_ps        | 86.8      | 58.9                | 60.6                | 55.3                 |
+| drvn_rise_s3_ps        | 86.8      | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_to_w_s3_pct  | 34.09     | 59.71               | 61.54               | 69.93                |
+| drvn_fall_to_w_s3_pct  | 35.58     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_to_w_s3_pct  | 35.73     | 47.85               | 54.84               | 64.45                |
+| drvn_rise_to_w_s3_pct  | 37.3      | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| width_difference_s3_ps | -23.67    | -0.607              | 22.09               | failed               |
+| width_difference_s3_ps | -29.64    | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| skew_s3_ps             | 9.591     | -7.422              | -16.93              | failed               |
+| skew_s3_ps             | 10.68     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| rise_match_s3_pct      | 60.38     | 16.11               | 32.71               | failed               |
+| rise_match_s3_pct      | 59.26     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| fall_match_s3_pct      | 31.24     | 6.573               | 5.701               | failed               |
+| fall_match_s3_pct      | 29.77     | failed              | failed              | failed               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_p_s3_ps          | 481.2     | 369.4               | 408.4               | 287.5                |
+| order_p_s3_ps          | 870.5     | 723.6               | 798.5               | 577.4                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_n_s3_ps          | 453.1     | 334.2               | 407.1               | 280.3                |
+| order_n_s3_ps          | 915.6     | 718                 | 832.9               | 588.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_p_s3_ps       | 376.1     | 240.5               | 249.8               | 212.9                |
+| duration_p_s3_ps       | 360.6     | 203.1               | 202.6               | 183.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_n_s3_ps       | 401.3     | 248.9               | 236.6               | 211.6                |
+| duration_n_s3_ps       | 391.2     | 208.2               | 209.5               | 185.5                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_p_s3_mv             | 242.4     | 244.3               | 271.7               | 356.6                |
+| pp_p_s3_mv             | 241.5     | 237.8               | 261.1               | 337.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_n_s3_mv             | 251.5     | 254.3               | 284.8               | 375.8                |
+| pp_n_s3_mv             | 251.8     | 245.2               | 277.3               | 353.2                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_p_s3_pj         | 3.813     | 4.865               | 4.86                | 5.07                 |
+| energy_p_s3_pj         | 3.798     | 4.77                | 4.716               | 4.938                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_n_s3_pj         | 3.793     | 4.478               | 4.755               | 4.948                |
+| energy_n_s3_pj         | 3.791     | 4.407               | 4.674               | 4.832                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s4_mv            | 810       | 810                 | 900                 | 900                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_swing_s4_pct      | 102.7     | 99.65               | 100.4               | 97.52                |
+| drvp_swing_s4_pct      | 102.5     | 96.2                | 96.53               | 93.45                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_swing_s4_pct      | 103.4     | 101.3               | 101.9               | 100.4                |
+| drvn_swing_s4_pct      | 103.4     | 99.58               | 101.1               | 98.63                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_p_s4_ps              | 333.8     | 174.5               | 190.6               | 141.1                |
+| w_p_s4_ps              | 319       | 140.3               | 146.9               | 113.6                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_s4_ps        | 157.7     | 92.62               | 100.8               | 90.38                |
+| drvp_rise_s4_ps        | 157.7     | 89.53               | 97.74               | 86.47                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_s4_ps        | 63.2      | 61.47               | 56.39               | 51.61                |
+| drvp_fall_s4_ps        | 63.32     | 62.92               | 58.01               | 53.8                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_to_w_s4_pct  | 47.26     | 53.08               | 52.9                | 64.05                |
+| drvp_rise_to_w_s4_pct  | 49.45     | 63.79               | 66.53               | 76.15                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_to_w_s4_pct  | 18.93     | 35.23               | 29.59               | 36.57                |
+| drvp_fall_to_w_s4_pct  | 19.85     | 44.83               | 39.48               | 47.38                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_n_s4_ps              | 353.4     | 170.5               | 165.8               | 128.7                |
+| w_n_s4_ps              | 343.2     | 132.1               | 141.3               | 106.2                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_s4_ps        | 84.8      | 75.3                | 70.9                | 63.2                 |
+| drvn_fall_s4_ps        | 84.7      | 75.3                | 70.7                | 62.9                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_s4_ps        | 90.8      | 60                  | 61.5                | 55.3                 |
+| drvn_rise_s4_ps        | 90.9      | 60.5                | 61.7                | 55.6                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_to_w_s4_pct  | 24        | 44.16               | 42.76               | 49.11                |
+| drvn_fall_to_w_s4_pct  | 24.68     | 57                  | 50.04               | 59.23                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_to_w_s4_pct  | 25.69     | 35.19               | 37.09               | 42.97                |
+| drvn_rise_to_w_s4_pct  | 26.49     | 45.8                | 43.67               | 52.35                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| width_difference_s4_ps | -19.59    | 3.996               | 24.8                | 12.41                |
+| width_difference_s4_ps | -24.23    | 8.245               | 5.614               | 7.359                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| skew_s4_ps             | 10.69     | -7.093              | -15.89              | -4.379               |
+| skew_s4_ps             | 11.68     | -13.08              | -9.256              | -9.754               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| rise_match_s4_pct      | 60.15     | 20.63               | 34.86               | 35.4                 |
+| rise_match_s4_pct      | 60.25     | 17.26               | 32.1                | 31.56                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| fall_match_s4_pct      | 35.85     | 2.415               | 8.669               | 6.907                |
+| fall_match_s4_pct      | 35.76     | 3.925               | 6.167               | 3.291                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_p_s4_ps          | 498.5     | 374.9               | 414.8               | 291.2                |
+| order_p_s4_ps          | 888       | 729.4               | 805.2               | 581.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_n_s4_ps          | 471       | 339.2               | 413.2               | 283.8                |
+| order_n_s4_ps          | 934.2     | 723.5               | 839.5               | 592.7                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_p_s4_ps       | 491.6     | 292.6               | 308                 | 258.4                |
+| duration_p_s4_ps       | 477.1     | 259.6               | 265.6               | 232.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_n_s4_ps       | 513.6     | 296.7               | 292                 | 253.2                |
+| duration_n_s4_ps       | 503.5     | 259.6               | 268.3               | 231.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_p_s4_mv             | 236.5     | 241.9               | 268.2               | 362.7                |
+| pp_p_s4_mv             | 236.8     | 241                 | 266.9               | 357.6                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_n_s4_mv             | 240.2     | 250.3               | 279.7               | 382.4                |
+| pp_n_s4_mv             | 240.3     | 249.8               | 279.6               | 378                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_p_s4_pj         | 3.976     | 4.986               | 5.069               | 5.292                |
+| energy_p_s4_pj         | 3.977     | 4.952               | 5.019               | 5.238                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_n_s4_pj         | 3.928     | 4.57                | 4.96                | 5.149                |
+| energy_n_s4_pj         | 3.927     | 4.559               | 4.948               | 5.127                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s5_mv            | 1012      | 1012                | 1125                | 1125                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_swing_s5_pct      | 103.2     | 101.6               | 102.1               | 100.8                |
+| drvp_swing_s5_pct      | 103.2     | 100.7               | 101.2               | 99.56                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_swing_s5_pct      | 103.3     | 101.8               | 102.4               | 101.6                |
+| drvn_swing_s5_pct      | 103.3     | 101.5               | 102.3               | 101.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_p_s5_ps              | 438.3     | 228.9               | 256.8               | 193.2                |
+| w_p_s5_ps              | 423.8     | 197.6               | 216.2               | 168.4                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_s5_ps        | 159.1     | 94.03               | 102.6               | 92.38                |
+| drvp_rise_s5_ps        | 159.1     | 94.3                | 102.8               | 92.69                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_s5_ps        | 64.69     | 62.51               | 57.57               | 52.03                |
+| drvp_fall_s5_ps        | 64.73     | 62.76               | 57.78               | 52.34                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_to_w_s5_pct  | 36.29     | 41.07               | 39.97               | 47.81                |
+| drvp_rise_to_w_s5_pct  | 37.53     | 47.72               | 47.52               | 55.06                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_to_w_s5_pct  | 14.76     | 27.3                | 22.42               | 26.93                |
+| drvp_fall_to_w_s5_pct  | 15.27     | 31.76               | 26.72               | 31.09                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_n_s5_ps              | 457       | 222.3               | 230.2               | 178.4                |
+| w_n_s5_ps              | 446.7     | 186.1               | 206.8               | 157.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_s5_ps        | 86.6      | 76.8                | 72.2                | 64.1                 |
+| drvn_fall_s5_ps        | 86.5      | 76.8                | 72.2                | 64.1                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_s5_ps        | 94.2      | 61.6                | 63.5                | 56.6                 |
+| drvn_rise_s5_ps        | 94.2      | 61.6                | 63.5                | 56.7                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_to_w_s5_pct  | 18.95     | 34.55               | 31.36               | 35.93                |
+| drvn_fall_to_w_s5_pct  | 19.36     | 41.27               | 34.91               | 40.62                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_to_w_s5_pct  | 20.61     | 27.71               | 27.58               | 31.73                |
+| drvn_rise_to_w_s5_pct  | 21.09     | 33.1                | 30.71               | 35.93                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| width_difference_s5_ps | -18.67    | 6.647               | 26.57               | 14.82                |
+| width_difference_s5_ps | -22.91    | 11.49               | 9.408               | 10.55                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| skew_s5_ps             | 10.99     | -7.159              | -15.35              | -4.238               |
+| skew_s5_ps             | 11.96     | -13.08              | -8.899              | -9.679               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| rise_match_s5_pct      | 58.99     | 20.18               | 34.81               | 36.14                |
+| rise_match_s5_pct      | 59.09     | 20.46               | 34.93               | 36.47                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| fall_match_s5_pct      | 37.15     | 1.458               | 9.791               | 8.41                 |
+| fall_match_s5_pct      | 37.09     | 1.87                | 9.44                | 7.991                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_p_s5_ps          | 535.5     | 384.6               | 427.3               | 298.2                |
+| order_p_s5_ps          | 925.2     | 739.2               | 818                 | 588.5                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_n_s5_ps          | 510.6     | 348.8               | 426.1               | 291                  |
+| order_n_s5_ps          | 974.2     | 733.6               | 853                 | 600.2                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_p_s5_ps       | 598.2     | 347.8               | 374.9               | 310.5                |
+| duration_p_s5_ps       | 583.9     | 317.1               | 335.2               | 286.4                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_n_s5_ps       | 618.7     | 349.6               | 357.5               | 302.8                |
+| duration_n_s5_ps       | 608.4     | 314.3               | 334.7               | 283                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_p_s5_mv             | 229.7     | 236.3               | 261.4               | 358.8                |
+| pp_p_s5_mv             | 229.8     | 236.8               | 262.2               | 358.4                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_n_s5_mv             | 231.1     | 243.9               | 271.3               | 376.6                |
+| pp_n_s5_mv             | 231.2     | 245                 | 272.2               | 377                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_p_s5_pj         | 4.038     | 5.044               | 5.172               | 5.398                |
+| energy_p_s5_pj         | 4.041     | 5.035               | 5.163               | 5.383                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_n_s5_pj         | 3.99      | 4.61                | 5.051               | 5.228                |
+| energy_n_s5_pj         | 3.989     | 4.612               | 5.05                | 5.226                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s6_mv            | 1215      | 1215                | 1350                | 1350                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_swing_s6_pct      | 103.2     | 102.2               | 102.5               | 101.8                |
+| drvp_swing_s6_pct      | 103.2     | 101.8               | 102.3               | 101.4                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_swing_s6_pct      | 103.2     | 101.9               | 102.3               | 101.8                |
+| drvn_swing_s6_pct      | 103.2     | 101.8               | 102.3               | 101.7                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_p_s6_ps              | 525.2     | 274                 | 315.5               | 237.6                |
+| w_p_s6_ps              | 510.4     | 244                 | 276                 | 214.1                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_s6_ps        | 158.9     | 95.51               | 104.4               | 93.74                |
+| drvp_rise_s6_ps        | 158.9     | 95.45               | 104.4               | 93.67                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_s6_ps        | 66.45     | 64.13               | 59.04               | 53.21                |
+| drvp_fall_s6_ps        | 66.51     | 64.19               | 59.04               | 53.28                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_to_w_s6_pct  | 30.27     | 34.85               | 33.1                | 39.45                |
+| drvp_rise_to_w_s6_pct  | 31.14     | 39.11               | 37.83               | 43.74                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_to_w_s6_pct  | 12.65     | 23.4                | 18.72               | 22.39                |
+| drvp_fall_to_w_s6_pct  | 13.03     | 26.3                | 21.4                | 24.88                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_n_s6_ps              | 542.3     | 266                 | 287.7               | 221.3                |
+| w_n_s6_ps              | 533       | 231.3               | 265                 | 202.2                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_s6_ps        | 88.4      | 78.5                | 73.9                | 65.5                 |
+| drvn_fall_s6_ps        | 88.4      | 78.4                | 73.8                | 65.5                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_s6_ps        | 95.6      | 63.1                | 65.5                | 58.1                 |
+| drvn_rise_s6_ps        | 95.5      | 63.2                | 65.5                | 58.1                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_to_w_s6_pct  | 16.3      | 29.51               | 25.69               | 29.6                 |
+| drvn_fall_to_w_s6_pct  | 16.59     | 33.9                | 27.85               | 32.39                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_to_w_s6_pct  | 17.63     | 23.72               | 22.77               | 26.25                |
+| drvn_rise_to_w_s6_pct  | 17.92     | 27.32               | 24.72               | 28.73                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| width_difference_s6_ps | -17.12    | 8.017               | 27.75               | 16.34                |
+| width_difference_s6_ps | -22.63    | 12.74               | 10.96               | 11.94                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| skew_s6_ps             | 9.913     | -7.539              | -15.57              | -4.441               |
+| skew_s6_ps             | 10.88     | -13.34              | -9                  | -9.875               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| rise_match_s6_pct      | 57.04     | 19.55               | 34.21               | 35.47                |
+| rise_match_s6_pct      | 57.02     | 19.61               | 34.33               | 35.4                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| fall_match_s6_pct      | 35.97     | 1.616               | 10.37               | 8.794                |
+| fall_match_s6_pct      | 35.79     | 1.559               | 10.37               | 8.648                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_p_s6_ps          | 599.3     | 399.2               | 448.8               | 309.6                |
+| order_p_s6_ps          | 988.8     | 753.8               | 839.5               | 599.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_n_s6_ps          | 576.8     | 363                 | 448.1               | 302.3                |
+| order_n_s6_ps          | 1040      | 748.1               | 875.6               | 612                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_p_s6_ps       | 686.9     | 393.8               | 434.9               | 355.2                |
+| duration_p_s6_ps       | 672.1     | 364.5               | 396                 | 332.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_n_s6_ps       | 705.5     | 394.9               | 416.7               | 346.5                |
+| duration_n_s6_ps       | 696.1     | 361                 | 394.6               | 328                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_p_s6_mv             | 224.8     | 230.8               | 254.7               | 352.6                |
+| pp_p_s6_mv             | 225       | 231.3               | 255.7               | 352.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_n_s6_mv             | 226.2     | 238                 | 263.4               | 368.4                |
+| pp_n_s6_mv             | 226.2     | 238.7               | 263.8               | 369.1                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_p_s6_pj         | 4.064     | 5.075               | 5.215               | 5.445                |
+| energy_p_s6_pj         | 4.067     | 5.073               | 5.216               | 5.443                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_n_s6_pj         | 4.015     | 4.634               | 5.088               | 5.263                |
+| energy_n_s6_pj         | 4.014     | 4.638               | 5.087               | 5.265                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s7_mv            | 1418      | 1418                | 1575                | 1575                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_swing_s7_pct      | 103.1     | 102.3               | 102.6               | 102.1                |
+| drvp_swing_s7_pct      | 103.1     | 102.2               | 102.5               | 101.9                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_swing_s7_pct      | 103.1     | 101.9               | 102.3               | 101.8                |
+| drvn_swing_s7_pct      | 103.1     | 101.8               | 102.3               | 101.7                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_p_s7_ps              | 580.6     | 306.6               | 357.2               | 268.2                |
+| w_p_s7_ps              | 565.8     | 277.4               | 318.2               | 245.5                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_s7_ps        | 158       | 96.44               | 105.5               | 94.58                |
+| drvp_rise_s7_ps        | 158       | 96.43               | 105.5               | 94.59                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_s7_ps        | 68.2      | 65.76               | 60.68               | 54.5                 |
+| drvp_fall_s7_ps        | 68.21     | 65.79               | 60.68               | 54.51                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_to_w_s7_pct  | 27.21     | 31.46               | 29.53               | 35.27                |
+| drvp_rise_to_w_s7_pct  | 27.93     | 34.76               | 33.16               | 38.53                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_to_w_s7_pct  | 11.75     | 21.45               | 16.99               | 20.32                |
+| drvp_fall_to_w_s7_pct  | 12.05     | 23.72               | 19.07               | 22.2                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_n_s7_ps              | 595.9     | 297.4               | 328.7               | 251                  |
+| w_n_s7_ps              | 587.2     | 263.7               | 306.7               | 233                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_s7_ps        | 90.2      | 80                  | 75.5                | 66.8                 |
+| drvn_fall_s7_ps        | 90.1      | 80                  | 75.5                | 66.9                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_s7_ps        | 95.5      | 64.1                | 67                  | 59.2                 |
+| drvn_rise_s7_ps        | 95.6      | 64.3                | 66.9                | 59.1                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_to_w_s7_pct  | 15.14     | 26.9                | 22.97               | 26.61                |
+| drvn_fall_to_w_s7_pct  | 15.34     | 30.34               | 24.62               | 28.71                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_to_w_s7_pct  | 16.03     | 21.55               | 20.38               | 23.59                |
+| drvn_rise_to_w_s7_pct  | 16.28     | 24.38               | 21.81               | 25.36                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| width_difference_s7_ps | -15.28    | 9.192               | 28.48               | 17.17                |
+| width_difference_s7_ps | -21.36    | 13.69               | 11.49               | 12.49                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| skew_s7_ps             | 8.013     | -8.018              | -15.91              | -4.814               |
+| skew_s7_ps             | 8.861     | -13.83              | -9.349              | -10.17               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| rise_match_s7_pct      | 54.63     | 18.64               | 33.12               | 34.42                |
+| rise_match_s7_pct      | 54.75     | 18.63               | 33.15               | 34.3                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| fall_match_s7_pct      | 33.36     | 2.56                | 9.901               | 8.262                |
+| fall_match_s7_pct      | 33.45     | 2.289               | 9.756               | 8.088                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_p_s7_ps          | 652       | 414.8               | 478.6               | 324.6                |
+| order_p_s7_ps          | 1041      | 769.2               | 868.9               | 614.7                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_n_s7_ps          | 629.5     | 377.5               | 478.2               | 317.3                |
+| order_n_s7_ps          | 1092      | 762.5               | 905.7               | 627                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_p_s7_ps       | 743.1     | 427.5               | 478.1               | 386.6                |
+| duration_p_s7_ps       | 728.5     | 398.8               | 439.6               | 364.4                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_n_s7_ps       | 760.8     | 428.2               | 459.5               | 377.6                |
+| duration_n_s7_ps       | 752       | 394.9               | 437.9               | 360                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_p_s7_mv             | 222.8     | 226.2               | 249.6               | 346.3                |
+| pp_p_s7_mv             | 222.9     | 226.8               | 250.3               | 347                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_n_s7_mv             | 224.8     | 232.8               | 256.9               | 361.7                |
+| pp_n_s7_mv             | 224.9     | 233.9               | 257.1               | 361.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_p_s7_pj         | 4.085     | 5.088               | 5.243               | 5.473                |
+| energy_p_s7_pj         | 4.088     | 5.088               | 5.246               | 5.474                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_n_s7_pj         | 4.035     | 4.645               | 5.113               | 5.286                |
+| energy_n_s7_pj         | 4.035     | 4.65                | 5.113               | 5.289                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
 | vctrl_s8_mv            | 1620      | 1620                | 1800                | 1800                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_swing_s8_pct      | 103.1     | 102.4               | 102.6               | 102.2                |
+| drvp_swing_s8_pct      | 103.1     | 102.3               | 102.5               | 102                  |
 +------------------------+-----------+---------------------+---------------------+----------------------+
 | drvn_swing_s8_pct      | 103       | 101.8               | 102.2               | 101.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_p_s8_ps              | 612       | 330.2               | 385.5               | 288.9                |
+| w_p_s8_ps              | 597.2     | 301.3               | 346.7               | 266.6                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_s8_ps        | 157       | 97.12               | 106.1               | 95.23                |
+| drvp_rise_s8_ps        | 157       | 97.14               | 106                 | 95.15                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_s8_ps        | 68.87     | 67.22               | 62.37               | 55.92                |
+| drvp_fall_s8_ps        | 68.8      | 67.25               | 62.33               | 55.95                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_rise_to_w_s8_pct  | 25.66     | 29.42               | 27.53               | 32.97                |
+| drvp_rise_to_w_s8_pct  | 26.29     | 32.23               | 30.58               | 35.69                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvp_fall_to_w_s8_pct  | 11.25     | 20.36               | 16.18               | 19.36                |
+| drvp_fall_to_w_s8_pct  | 11.52     | 22.32               | 17.98               | 20.99                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| w_n_s8_ps              | 625.6     | 320.1               | 356.1               | 270.9                |
+| w_n_s8_ps              | 617.3     | 286.9               | 334.4               | 253.6                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_s8_ps        | 90.2      | 81.6                | 77.3                | 68.2                 |
+| drvn_fall_s8_ps        | 90.2      | 81.5                | 77.2                | 68.2                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_s8_ps        | 95        | 65                  | 67.8                | 60                   |
+| drvn_rise_s8_ps        | 95        | 65                  | 67.8                | 59.9                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_fall_to_w_s8_pct  | 14.42     | 25.49               | 21.71               | 25.18                |
+| drvn_fall_to_w_s8_pct  | 14.61     | 28.41               | 23.09               | 26.89                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| drvn_rise_to_w_s8_pct  | 15.19     | 20.31               | 19.04               | 22.15                |
+| drvn_rise_to_w_s8_pct  | 15.39     | 22.66               | 20.28               | 23.62                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| width_difference_s8_ps | -13.65    | 10.05               | 29.39               | 17.95                |
+| width_difference_s8_ps | -20.1     | 14.45               | 12.25               | 12.97                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| skew_s8_ps             | 6.431     | -8.45               | -16.55              | -5.043               |
+| skew_s8_ps             | 7.365     | -14.28              | -9.879              | -10.39               |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| rise_match_s8_pct      | 54.07     | 17.37               | 31.41               | 33.08                |
+| rise_match_s8_pct      | 54.03     | 17.51               | 31.46               | 33                   |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| fall_match_s8_pct      | 31.89     | 3.365               | 8.346               | 7.041                |
+| fall_match_s8_pct      | 31.99     | 3.404               | 8.41                | 6.823                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_p_s8_ps          | 681.7     | 427                 | 504.3               | 337                  |
+| order_p_s8_ps          | 1070      | 781.3               | 894.2               | 627.1                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| order_n_s8_ps          | 656.8     | 388.5               | 502.9               | 329.3                |
+| order_n_s8_ps          | 1120      | 773.3               | 930                 | 638.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_p_s8_ps       | 773.5     | 452.1               | 507.7               | 408.1                |
+| duration_p_s8_ps       | 758.8     | 423.7               | 469.3               | 386.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_n_s8_ps       | 791.8     | 452.4               | 488.9               | 398.8                |
+| duration_n_s8_ps       | 783.5     | 419.6               | 467.2               | 381.7                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_p_s8_mv             | 224.7     | 222.9               | 245.6               | 341.5                |
+| pp_p_s8_mv             | 224.9     | 223.5               | 246.2               | 342.1                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_n_s8_mv             | 227.5     | 229.5               | 252.4               | 355.8                |
+| pp_n_s8_mv             | 227.6     | 230.3               | 253                 | 356.4                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_p_s8_pj         | 4.1       | 5.095               | 5.256               | 5.482                |
+| energy_p_s8_pj         | 4.103     | 5.096               | 5.26                | 5.485                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_n_s8_pj         | 4.05      | 4.65                | 5.124               | 5.294                |
+| energy_n_s8_pj         | 4.05      | 4.656               | 5.125               | 5.297                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| measure_failures       | 5         | 5                   | 6                   | 7                    |
+| measure_failures       | 5         | 8                   | 8                   | 8                    |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| falling_order_min_ps   | 444.1     | 332.5               | 401                 | 279.1                |
+| falling_order_min_ps   | 853.9     | 715.8               | 791                 | 572.8                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_min_ps        | 182.1     | 146.6               | 159.2               | 136.7                |
+| duration_min_ps        | 167.7     | 113.1               | 112.9               | 104.9                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| duration_max_ps        | 791.8     | 452.4               | 507.7               | 408.1                |
+| duration_max_ps        | 783.5     | 423.7               | 469.3               | 386.3                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| pp_min_mv              | 147.3     | 207                 | 189.1               | 223.8                |
+| pp_min_mv              | 117.6     | 67.75               | 85.33               | 80.2                 |
 +------------------------+-----------+---------------------+---------------------+----------------------+
-| energy_max_pj          | 4.1       | 5.095               | 5.256               | 5.482                |
+| energy_max_pj          | 4.103     | 5.096               | 5.26                | 5.485                |
 +------------------------+-----------+---------------------+---------------------+----------------------+
 
 Failed at slow_cold: ``setting 0: DRVP window or edges not measured``
@@ -773,33 +773,31 @@ pulse_shaper (``benches/design/pulse_shaper.sp``)
 +---------------------+-----------+---------------------+---------------------+----------------------+
 | Figure              | slow_cold | fast_hot_low_supply | slow_devices_low_rc | fast_devices_high_rc |
 +=====================+===========+=====================+=====================+======================+
-| vctrl_p210_mv       | 191.4     | 463.5               | 469.3               | 659.2                |
+| vctrl_p210_mv       | 251.5     | 634.4               | 704.9               | 803.3                |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| duration_p210_ps    | 210.1     | 210.2               | 210.2               | 210.2                |
+| duration_p210_ps    | 210       | 210.3               | 210.2               | 210.2                |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| third_lobe_p210_pct | 1.093     | 1.561               | 1.505               | 1.444                |
+| third_lobe_p210_pct | 1.091     | 1.553               | 1.499               | 1.442                |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| vctrl_p260_mv       | 393.9     | 688.2               | 718.9               | 905.3                |
+| vctrl_p260_mv       | 428.7     | 811.6               | 880.7               | 1014                 |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| duration_p260_ps    | 260       | 260.2               | 259.9               | 259.7                |
+| duration_p260_ps    | 259.5     | 260.1               | 259.8               | 259.9                |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| third_lobe_p260_pct | 1.863     | 2.256               | 2.143               | 2.062                |
+| third_lobe_p260_pct | 1.857     | 2.259               | 2.148               | 2.07                 |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| vctrl_n210_mv       | 1.582     | 378.1               | 546.7               | 662.7                |
+| vctrl_n210_mv       | 96.5      | 609.1               | 683.8               | 792.8                |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| vctrl_n260_mv       | 327.5     | 653.4               | 785.7               | 929.9                |
+| duration_n210_ps    | 210.3     | 210                 | 210                 | 210.1                |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| duration_n260_ps    | 259.9     | 260                 | 259.9               | 260                  |
+| third_lobe_n210_pct | 0.6451    | 1.473               | 1.512               | 1.439                |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| third_lobe_n260_pct | 2.095     | 2.14                | 2.207               | 2.092                |
+| vctrl_n260_mv       | 359.1     | 808.4               | 873.6               | 1021                 |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| measure_failures    | 1         | 0                   | 0                   | 0                    |
+| duration_n260_ps    | 259.2     | 260.3               | 259.7               | 259.8                |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| duration_n210_ps    | failed    | 210.1               | 210.1               | 210.2                |
+| third_lobe_n260_pct | 2.074     | 2.126               | 2.191               | 2.087                |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| third_lobe_n210_pct | failed    | 1.491               | 1.52                | 1.459                |
+| measure_failures    | 0         | 0                   | 0                   | 0                    |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-| third_lobe_max_pct  | failed    | 2.256               | 2.207               | 2.092                |
+| third_lobe_max_pct  | 2.074     | 2.259               | 2.191               | 2.087                |
 +---------------------+-----------+---------------------+---------------------+----------------------+
-
-Failed at slow_cold: ``no worst figure because 1 measures failed``

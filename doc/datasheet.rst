@@ -10,7 +10,7 @@ Operation
 
 On each rising CLK edge the core forms two edges, an early one (X) and a late one (Y), whose spacing grows with VCTRL. The modulator steers both edges into the driver of the selected polarity and holds the other driver at rest. The output gate of that driver is active between the two edges, so DRVP rises (DATA = 1) or DRVN falls (DATA = 0) for that window. The coupling capacitor and the shunt inductor differentiate the driver pulse into OUT, which gives a positive-first monocycle for DATA = 1 and a negative-first one for DATA = 0. The falling CLK edge sends nothing.
 
-VCTRL also loads the last edges of each driver through switched capacitors, so the driver's edges slow as the pulse widens, and the monocycle keeps its shape over the band.
+VCTRL also loads the last edges of each driver through switched capacitors, so the driver's edges slow as the pulse widens, and the monocycle keeps its shape over the band. At the bottom of the VCTRL range the window is too short for the output gate, and the negative pulse is lost first. Up to about 0.25 V, depending on the corner, no full pulse of both polarities goes out, so keep VCTRL at the band settings below.
 
 Ports
 -----
@@ -36,7 +36,7 @@ Ports
      - 1 gives a positive-first monocycle, 0 a negative-first one
    * - VCTRL
      - analog input
-     - 0 to VDD, high impedance, 9 pF to VSS inside the IP; a higher voltage gives a longer pulse
+     - 0 to VDD, high impedance with 9 pF to VSS inside the IP. A higher voltage gives a longer pulse
    * - OUT
      - RF output
      - monocycle into 50 ohm, DC-grounded by the shunt inductor
@@ -102,32 +102,32 @@ The settings that give 210, 235 and 260 ps on the nominal extracted core are rec
      - 260 ps
      - Shortest pulse
    * - tt (1.80 V, 27 C)
-     - 0.29 V
-     - 0.45 V
-     - 0.58 V
-     - 177 ps
+     - 0.59 V
+     - 0.69 V
+     - 0.78 V
+     - 179 ps
    * - ff_cold (1.98 V, -40 C)
-     - 0.72 V
-     - 0.86 V
-     - 0.97 V
-     - 130 ps
+     - 0.87 V
+     - 0.98 V
+     - 1.08 V
+     - 113 ps
    * - ff_hot (1.98 V, 85 C)
-     - 0.60 V
-     - 0.82 V
-     - 1.01 V
-     - 164 ps
+     - 0.99 V
+     - 1.13 V
+     - 1.27 V
+     - 143 ps
+   * - ss_hot (1.62 V, 85 C)
+     - not reached
+     - 0.43 V
+     - 0.50 V
+     - 220 ps at 0.38 V
    * - ss_cold (1.62 V, -40 C)
      - not reached
      - not reached
      - not reached
-     - 327 ps at 0.28 V
-   * - ss_hot (1.62 V, 85 C)
-     - not reached
-     - not reached
-     - not reached
-     - 285 ps at 0.17 V
+     - 322 ps at 0.34 V
 
-At the slow corners the shortest pulse is longer than 260 ps, so the band is not reached there.
+At ss_cold the shortest pulse is longer than 260 ps, so the band is not reached there, and at ss_hot it starts at 220 ps.
 
 Electrical characteristics
 --------------------------
@@ -218,7 +218,7 @@ At tt and VCTRL = 0.45 V the extracted core gives the two monocycles below (``ma
 
 .. image:: monocycle.png
 
-The model predicts the spectrum of a PRBS-15 BPSK train at 10 MHz at full amplitude. The plot shows the continuum and the discrete 10 MHz lines in 1 MHz against the indoor UWB emission limits of FCC Part 15 Subpart F, section 15.517, for a 0 dBi antenna (``python3 -m lorimp.spectrum``). In the band the continuum peaks at -70 dBm in 1 MHz, about 29 dB under the -41.3 dBm limit, so you can raise the pulse rate or the gain of the antenna. Below 1.61 GHz the continuum comes within 1.3 dB over the -75.3 dBm limit of the 0.96 to 1.61 GHz band, so you need at least 2 dB of roll-off there from the antenna or a filter.
+The model predicts the spectrum of a PRBS-15 BPSK train at 10 MHz at full amplitude. The plot shows the continuum and the discrete 10 MHz lines in 1 MHz against the indoor UWB emission limits of FCC Part 15 Subpart F, section 15.517, for a 0 dBi antenna (``python3 -m lorimp.spectrum``). In the band the continuum peaks at -70 dBm in 1 MHz, about 29 dB under the -41.3 dBm limit, so you can raise the pulse rate or the gain of the antenna. From 1.38 to 1.61 GHz the continuum exceeds the -75.3 dBm limit by up to 1.1 dB, so you need at least 2 dB of roll-off there from the antenna or a filter. The lines of this nominal pulse at VCTRL = 0.69 V lie 11.3 dB under the continuum, and the mismatch samples bring them closer (see the table above).
 
 .. image:: spectrum.png
 
@@ -236,7 +236,7 @@ Each DRV waveform is passed through the transfer function, and a and A are fitte
 Energy in bursts
 ----------------
 
-The figure that matters for a duty-cycled radio is the energy per pulse when EN wakes the core just before each burst. The header must first charge the 47 pF of rail decoupling, about 160 pJ from empty rails, and each pulse then costs about 10 pJ at VCTRL = 0.45 V. The plot gives the energy per pulse against burst length for bursts from empty rails and after sleeps of 10 us, 1 ms and 1 s with EN low and the clock running (``python3 -m lorimp.burst``, tt, extracted core). Only the 32-pulse burst from empty rails is simulated whole (``benches/burst.sp``, 15.35 pJ a pulse). The other points are computed from that run's wake and settled energies, a simulated 10 us sleep that gives the rail decay, and the measured standby current, and they include the standby energy of the sleep.
+The figure that matters for a duty-cycled radio is the energy per pulse when EN wakes the core just before each burst. The header must first charge the 47 pF of rail decoupling, about 164 pJ from empty rails, and each pulse then costs about 11 pJ at VCTRL = 0.69 V. The plot gives the energy per pulse against burst length for bursts from empty rails and after sleeps of 10 us, 1 ms and 1 s with EN low and the clock running (``python3 -m lorimp.burst``, tt, extracted core). Only the 32-pulse burst from empty rails is simulated whole (``benches/burst.sp``, 16.17 pJ a pulse). The other points are computed from that run's wake and settled energies, a simulated 10 us sleep that gives the rail decay, and the measured standby current, and they include the standby energy of the sleep.
 
 .. image:: energy_burst.png
 
@@ -250,25 +250,25 @@ The figure that matters for a duty-cycled radio is the energy per pulse when EN 
      - 32 pulses
      - 1000 pulses
    * - empty rails
-     - 174 pJ
-     - 30.7 pJ
-     - 15.4 pJ (simulated)
-     - 10.5 pJ
+     - 176 pJ
+     - 31.7 pJ
+     - 16.2 pJ (simulated)
+     - 11.3 pJ
    * - after 10 us
-     - 66 pJ
-     - 17.3 pJ
-     - 12.1 pJ
-     - 10.4 pJ
+     - 67 pJ
+     - 18.2 pJ
+     - 12.9 pJ
+     - 11.2 pJ
    * - after 1 ms
-     - 137 pJ
-     - 26.2 pJ
-     - 14.3 pJ
-     - 10.4 pJ
+     - 139 pJ
+     - 27.0 pJ
+     - 15.1 pJ
+     - 11.2 pJ
    * - after 1 s
-     - 302 pJ
-     - 46.7 pJ
-     - 19.4 pJ
-     - 10.6 pJ
+     - 300 pJ
+     - 47.2 pJ
+     - 20.1 pJ
+     - 11.4 pJ
 
 Past 1 ms the rails are computed from an exponential fitted to the end of the 10 us sleep. Leakage falls faster than the rail voltage, so these wake energies are probably a few percent high.
 

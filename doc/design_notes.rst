@@ -154,7 +154,28 @@ The native switches contribute little, because the tuned delays of each path can
 #. The P steering trimmed on the extracted core as well, with its XB stack from 8 to 6.5 um and the YP pull-up from 14 to 12.15 um, because the finger count moves the edges through the wiring. Skew 2.2 ps, width difference 2.7 ps, margin 13.3 dB, 11.76 pJ.
 #. The two pull-downs that close the windows (YB and YN) at 8 um, and the YP pull-up retrimmed to 11.7 um. Skew 2.2 ps, width difference 1.7 ps, margin 16.2 dB over the ten samples (20.8 to 23.7 dB on the nominal circuit), 11.83 pJ, no bit errors.
 
-The third is built. It costs 0.38 pJ of energy and moves the band at tt from 0.29 to 0.58 V up to about 0.59 to 0.78 V. It also shortens every window, so the shortest settings now fall under the propagation limit: at tt VCTRL up to about 0.23 V gives no full pulse of both polarities, and at ff_cold VCTRL = 0 does not either. The shortest full pulse (duration_short) is unchanged in kind and still meets the row at tt and ff. The skew and width rows of 1.5 ps are still missed, and at ff_cold the N pulse of the 260 ps setting has a shelf of 3 to 5 mV near zero between its lobes, which moves its measured zero crossing by about 35 ps. The model therefore places each monocycle halfway between its outer 10% crossings and not at its zero crossing.
+The third is built. It costs 0.38 pJ of energy and moves the band at tt from 0.29 to 0.58 V up to about 0.59 to 0.78 V. It also shortens every window, so the shortest settings now fall under the propagation limit: at tt VCTRL up to about 0.23 V gives no full pulse of both polarities, and at ff_cold VCTRL = 0 does not either. The shortest full pulse (duration_short) is unchanged in kind and still meets the row at tt and ff. The skew and width rows of 1.5 ps are still missed, and at ff_cold the N pulse of the 260 ps setting has a shelf of 3 to 5 mV near zero between its lobes, which moves its measured zero crossing by about 35 ps.
+
+The monocycle's reference time sets the line margin
+----------------------------------------------------
+
+After the splitters were widened, the remaining difference between the polarities lies partly in the shape of their lobes, which a monocycle cannot carry. The line margin of the model then depends on where each monocycle is placed. The 30 transistor pulses of the ten tt samples at the three band settings (tune bench traces of the extracted core) were transformed directly, and the margin 10·log(|P+ - P-|²/(10·|P+ + P-|²)) over 3.1 to 5 GHz was compared with the model's for four references:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference of each monocycle
+     - Model against direct transform
+   * - halfway between the outer 10% crossings
+     - 3 dB lower on average, at most 0.8 dB higher
+   * - zero crossing between the lobes
+     - 5 dB higher on average
+   * - phase slope of the pulse's own spectrum in the band
+     - 6 dB higher on average, up to 19.6 dB higher
+   * - energy centroid or midpoint of the lobe peaks
+     - scattered by up to 12 dB either way
+
+The direct transform gives 9.2 to 19.5 dB over those pulses. The model uses the outer crossings, which are also the edge times that the duration is measured from, because it is the only reference that does not overstate the margin. The model's margin is therefore a conservative figure, and the spectral_lines row is missed at tt with it.
 
 A least-squares monocycle overstated the duration
 --------------------------------------------------
@@ -173,17 +194,17 @@ Each block bench runs one block with its next stage as load, on the schematic at
      - Figures at tt
      - Budget
    * - delay_cell
-     - Delta from -0.2 to 252 ps over 13 VCTRL settings, smallest step 6.4 ps. VCTRL kickback 4.5 mV through 10 kohm with 9 pF of decoupling.
+     - Delta from 0 to 256 ps over 13 VCTRL settings, smallest step 6.5 ps. VCTRL kickback 4.6 mV through 10 kohm with 9 pF of decoupling.
      - met
    * - impulse_former
-     - W from 18 to 284 ps. X and Y edges up to 68 ps. On the falling CLK edge Y falls at least 221 ps after X rises.
+     - W from 18 to 287 ps. X and Y edges up to 133 ps into the wider phase splitters. On the falling CLK edge Y falls at least 512 ps after X rises.
      - edges over 40 ps
    * - bpsk_modulator
-     - Skew between the branches up to 13.1 ps. OUT moves up to 9.3 mV when DATA changes in the high half of the clock.
+     - Skew between the branches up to 15.8 ps on this bench's load, because the steering is trimmed for the whole chain on the extracted core. OUT moves up to 9.3 mV when DATA changes in the high half of the clock.
      - skew over 1 ps, movement over 5 mV
    * - output_driver
-     - Duration 150 to 445 ps, at least 213 mV peak to peak. DRVP's rise and DRVN's fall differ by 31 to 34%, DRVP's fall and DRVN's rise by 0.8 to 7.9%. Falling-edge order at least 333 ps. At most 5.3 pJ a pulse in the drivers.
-     - edge match over 5%
+     - Duration 108 to 414 ps, at least 84 mV peak to peak. At VCTRL = 0 and 0.225 V DRVP reaches only 27 and 39% of the supply and DRVN 15 and 29%, so 8 edge measures find no edge there. Where the edges are full, DRVP's rise and DRVN's fall differ by 30 to 34%, DRVP's fall and DRVN's rise by 1.2 to 7.7%. Falling-edge order at least 668 ps. At most 5.3 pJ a pulse in the drivers.
+     - edge match over 5%, runts at the bottom of VCTRL
    * - pulse_shaper
      - Third lobe at most 2.1% of peak at both ends of the band.
      - met

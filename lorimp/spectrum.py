@@ -90,8 +90,11 @@ def main():
     top = int(np.argmax(continuum))
     print(f"continuum peak {continuum[top]:.1f} dBm in 1 MHz at {frequency[top] / 1e9:.2f} GHz")
     print(f"smallest margin to the indoor mask {np.min(mask - np.maximum(lines, continuum)):.1f} dB")
-    title = (f"PRBS-15 BPSK at 10 MHz, model at {setting.corner}, VCTRL {vctrl:.2f} V, "
-             f"lines {figures['margin']:.1f} dB below continuum")
+    over = frequency[np.maximum(lines, continuum) > mask]
+    if over.size:
+        print(f"over the mask from {over.min() / 1e9:.2f} to {over.max() / 1e9:.2f} GHz")
+    title = (f"PRBS-15 BPSK at 10 MHz, model at {setting.corner}, VCTRL {vctrl:.2f} V\n"
+             f"lines {figures['margin']:.1f} dB below the continuum")
     plot(frequency, lines, continuum, Path(args.plot).resolve(), title)
     return 0
 

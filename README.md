@@ -68,7 +68,7 @@ make pulse     # installs the Python packages, draws and extracts the core, simu
 make test      # installs the Python packages, runs the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make tune CORNER=ss_cold` (likewise bpsk, energy, wake, standby, jitter) runs one row bench at one corner through `signoff sim`. `make design CORNER=tt` runs the block design benches in `benches/design/` on the schematic, `make crossings` runs them at the crossings of the ranges and writes `doc/crossings.rst`, and `make tables` builds the device, gm/ID, inverter and capacitance tables that `lorimp/sizing.py` sizes from. `make layout` writes the core's GDS into `build/layout/`, and `make layout-png` redraws `doc/core_layout.png`.
+`make tune CORNER=ss_cold` (likewise bpsk, energy, wake, standby, jitter, model and burst) runs one bench at one corner through `signoff sim`. `make band` renews the VCTRL settings of 210, 235 and 260 ps that the mismatch samples and the model use, and `make plots` remakes the plots of `doc/datasheet.rst` from the extracted core and the model (about 25 minutes). `make design CORNER=tt` runs the block design benches in `benches/design/` on the schematic, `make crossings` runs them at the crossings of the ranges and writes `doc/crossings.rst`, and `make tables` builds the device, gm/ID, inverter and capacitance tables that `lorimp/sizing.py` sizes from. `make layout` writes the core's GDS into `build/layout/`, and `make layout-png` redraws `doc/core_layout.png`.
 
 ## Ports
 
@@ -88,7 +88,7 @@ make test      # installs the Python packages, runs the unit tests, then signoff
 | spice/ | one subcircuit a block, `tx_core.spice` (the drawn core) and `lorimp_tx.spice` (the IP) |
 | layout/ | `core.py`, the gdstk script that draws the core, and `png.py`, which pictures it |
 | benches/ | row benches, the core bench and, in `design/`, the block design benches |
-| lorimp/ | pulse measurements, sizing tables, bench scripts, crossing runs |
+| lorimp/ | pulse measurements, the model, sizing tables, bench scripts, crossing runs and plot scripts |
 | signoff/ | the locked limits, the configurations and the pending list |
 | tests/ | measurement and bench tests, their trace cases and the planted faults |
-| doc/ | design review, design notes, crossing runs and plots |
+| doc/ | datasheet, design review, design notes, crossing runs and plots |
