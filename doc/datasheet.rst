@@ -57,7 +57,7 @@ Timing
    * - CLK edges (10 to 90%), through 50 ohm
      - 200 ps or faster
    * - Zero crossing of the monocycle after the rising CLK edge (extracted core, band pulses)
-     - 1.0 ns at tt, 1.4 ns at ss_cold
+     - about 1.0 ns at tt, 1.4 ns at ss_cold
 
 When EN falls, both branches are clamped at once, so no weakened pulse goes out while the rails decay. DATA may change in either half of the clock.
 
@@ -132,7 +132,7 @@ At ss_cold the shortest pulse is longer than 260 ps, so the band is not reached 
 Electrical characteristics
 --------------------------
 
-Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corners. Rows marked *extracted* are transistor runs of the extracted core (C only) with the header and the shaper as schematics. Rows marked *model* come from the model below, whose parameters are taken from the extracted core's driver waveforms. Unless stated, the figures come from ``signoff run signoff/lorimp.toml`` on the commit that this datasheet belongs to.
+Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corners. Rows marked *extracted* are transistor runs of the extracted core (C only) with the header and the shaper as schematics. Rows marked *model* come from the model below, whose parameters are taken from the extracted core's driver waveforms. The duration, amplitude, polarity and spectral peak rows of the nominal circuit come from the tune bench at every corner (``make band``), and the other rows from ``signoff run signoff/lorimp.toml``, both on the circuit that this datasheet describes.
 
 .. list-table::
    :header-rows: 1
@@ -145,43 +145,43 @@ Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corn
      - Source
    * - Shortest duration that VCTRL reaches
      - at most 210 ps
-     - 177 ps
-     - 327 ps (ss_cold), missed
+     - 179 ps
+     - 322 ps (ss_cold), missed
      - extracted
    * - Longest duration that VCTRL reaches
      - at least 260 ps
-     - 512 ps
-     - 393 ps (ff_hot)
+     - 484 ps
+     - 357 ps (ff_hot)
      - extracted
    * - Peak-to-peak into 50 ohm over the band
      - at least 100 mV
-     - 287 mV
-     - 177 mV (ss_hot)
+     - 276 mV
+     - 154 mV (ss_hot)
      - extracted
    * - Peak-to-peak difference between polarities
      - at most 10%
-     - 3.7%
-     - 19.9% (ss_hot), missed
+     - 4.8%
+     - 15.8% (ss_hot), missed
      - extracted
    * - Same, ten mismatch samples
      - at most 10%
-     - 7.3%
-     - 23.6% (ss_hot), missed
+     - 5.4%
+     - 16.2% (ss_hot), missed
      - extracted
    * - Energy per pulse at 10 MHz, VCTRL = VDD
      - at most 12 pJ
-     - 11.45 pJ
+     - 11.83 pJ
      - tt only
      - extracted
    * - First pulse after EN, duration error
      - at most 10%
-     - 0.75%
-     - 2.3% (ss_cold)
+     - 0.88%
+     - 2.75% (ss_cold)
      - extracted
    * - First pulse after EN, amplitude error
      - at most 10%
-     - 0.11%
-     - 0.18% (ss_cold)
+     - 0.09%
+     - 0.23% (ss_cold)
      - extracted
    * - Supply current with EN low, clock running
      - at most 1 uA
@@ -190,26 +190,36 @@ Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corn
      - extracted
    * - Spectral lines under the continuum in 1 MHz, PRBS-15 BPSK, with mismatch
      - at least 10 dB
-     - 1.7 dB
-     - -0.6 dB (ss_cold), missed
+     - 8.1 dB
+     - -5.0 dB (ss_cold), missed
      - model
    * - Model duration against transistors
      - at most 8%
-     - 0.7%
-     - 0.7% (ss_cold)
+     - 0.70%
+     - 1.0% (ss_hot)
      - model
    * - Edge jitter added by the core, estimate from .noise
      - below 2 ps rms
-     - 0.54 ps
-     - 0.84 ps (ss_hot)
+     - 0.51 ps
+     - 0.80 ps (ss_hot)
      - schematic stages
    * - Spectral peak of the 210 to 260 ps pulses
      - 3.1 to 5 GHz
-     - 2.91 to 4.43 GHz
-     - 2.60 GHz (ss_cold), missed
+     - 3.06 to 4.27 GHz
+     - 2.67 GHz (ss_cold), missed
+     - extracted
+   * - Width difference between polarities, with mismatch
+     - at most 1.5 ps
+     - 6.3 ps
+     - 42.8 ps (ss_cold), missed
+     - extracted
+   * - Skew between polarities, with mismatch
+     - at most 1.5 ps
+     - 4.8 ps
+     - 50.8 ps (ff_cold), missed
      - extracted
 
-The line margin is set by the difference between the two polarities. The skew and width difference between them are 7 and 18 ps at tt on the nominal circuit and vary by about 10 ps rms with mismatch, and the design notes give the cause. The spectral lines are therefore 2 to 10 dB under the continuum, against the 10 dB that the specification asks for.
+The line margin is set by the difference between the two polarities. At tt the skew and width difference stay within 5 and 6.3 ps over the ten mismatch samples, and the model puts the lines 8.1 dB under the continuum in the worst sample. A direct transform of the same transistor pulses gives 9.2 to 19.5 dB. The model reads about 3 dB lower, because it places each monocycle halfway between its outer 10% crossings (design notes). At ss the polarities differ more, and at ff the 10 dB row is met.
 
 Pulse and spectrum
 ------------------
@@ -228,10 +238,10 @@ The model
 ``lorimp/model.py`` describes each polarity as y(t) = -2a²A·(t - t0)·exp(-a²(t - t0)²), whose duration is 3.91/a and whose spectral peak lies at 0.88 over the duration. The model bench (``python3 -m lorimp.benches.model``, run by signoff at every corner) takes its parameters from block runs at the same corner:
 
 * each driver's DRV waveform from a transient of the extracted core, at the three band settings and in ten fixed-seed mismatch samples at the middle one,
-* the shaper's transfer function from OUT to each DRV, with the idle driver held and the 50 ohm and pad load, from an AC run of the shaper,
+* the shaper's transfer function from each DRV to OUT, with the idle driver held and the 50 ohm and pad load, from an AC run of the shaper,
 * the edge jitter from the jitter estimate of each stage.
 
-Each DRV waveform is passed through the transfer function, and a and A are fitted to the duration and peak-to-peak of the result, and t0 to its zero crossing. The spectrum of the train is the exact sum of all 32767 pulses at each 10 MHz line from 3.1 to 5 GHz and at eight continuum frequencies beside each line, read in 1 MHz. The bench also simulates the transistor pulse at the same VCTRL and prints the difference in duration.
+Each DRV waveform is passed through the transfer function. Then a and A are fitted to the duration and peak-to-peak of the result, and t0 is placed halfway between its outer 10% crossings. The spectrum of the train is the exact sum of all 32767 pulses at each 10 MHz line from 3.1 to 5 GHz and at eight continuum frequencies beside each line, read in 1 MHz. The bench also simulates the transistor pulse at the same VCTRL and prints the difference in duration.
 
 Energy in bursts
 ----------------
@@ -275,6 +285,6 @@ Past 1 ms the rails are computed from an exponential fitted to the end of the 10
 Layout
 ------
 
-The drawn core is 116 by 65 um, in three rows, with the tunable and reference paths and the two drivers drawn alike. It is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (``signoff run signoff/tx_core.toml``). The header, its decoupling, the shaper and the inductor are not drawn.
+The drawn core is 120 by 65 um, in three rows, with the tunable and reference paths and the two drivers drawn alike. It is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (``signoff run signoff/tx_core.toml``). The header, its decoupling, the shaper and the inductor are not drawn.
 
 .. image:: core_layout.png

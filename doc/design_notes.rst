@@ -148,13 +148,13 @@ The cause was found by giving the kit's mismatch to one group of devices at a ti
      - 1.00 ps
      - 0.20 ps
 
-The native switches contribute little, because the tuned delays of each path cancel in the window. The phase splitters were 1 um n and 3 um p, and each carries the edges of one branch only, so its threshold mismatch goes straight into the window of that branch. Shifting each modulator device by its own sigma put 6.7 ps on W_P - W_N from the YB pull-down alone. Three attempts followed, each on the extracted core at tt (``signoff sim`` of the tune, model, energy and bpsk benches):
+The native switches contribute little, because the tuned delays of each path cancel in the window. The phase splitters were 1 um n and 3 um p, and each carries the edges of one branch only, so its threshold mismatch goes straight into the window of that branch. Shifting each modulator device by its own sigma put 6.7 ps on W_P - W_N from the YB pull-down alone. Three attempts followed, each on the extracted core at tt (``signoff sim`` of the tune, model, energy and bpsk benches). The margins quoted for them were taken with the zero-crossing reference that the model used then, which the next note shows to be optimistic:
 
 #. Splitters at 4 um n and 12 um p. The sample spread fell to 2.4 ps for W_P - W_N and 1.2 ps for the skew, but the nominal skew moved to about -9.5 ps and the margin was 4.6 dB.
 #. The P steering trimmed on the extracted core as well, with its XB stack from 8 to 6.5 um and the YP pull-up from 14 to 12.15 um, because the finger count moves the edges through the wiring. Skew 2.2 ps, width difference 2.7 ps, margin 13.3 dB, 11.76 pJ.
 #. The two pull-downs that close the windows (YB and YN) at 8 um, and the YP pull-up retrimmed to 11.7 um. Skew 2.2 ps, width difference 1.7 ps, margin 16.2 dB over the ten samples (20.8 to 23.7 dB on the nominal circuit), 11.83 pJ, no bit errors.
 
-The third is built. It costs 0.38 pJ of energy and moves the band at tt from 0.29 to 0.58 V up to about 0.59 to 0.78 V. It also shortens every window, so the shortest settings now fall under the propagation limit: at tt VCTRL up to about 0.23 V gives no full pulse of both polarities, and at ff_cold VCTRL = 0 does not either. The shortest full pulse (duration_short) is unchanged in kind and still meets the row at tt and ff. The skew and width rows of 1.5 ps are still missed, and at ff_cold the N pulse of the 260 ps setting has a shelf of 3 to 5 mV near zero between its lobes, which moves its measured zero crossing by about 35 ps.
+The third is built. With the model's final reference it gives 8.1 dB at tt in the worst sample, 11.6 and 15.3 dB at ff and -5.0 dB at ss_cold (``signoff run``), so spectral_lines stays pending. It costs 0.38 pJ of energy and moves the band at tt from 0.29 to 0.58 V up to about 0.59 to 0.78 V. It also shortens every window, so the shortest settings now fall under the propagation limit: at tt VCTRL up to about 0.23 V gives no full pulse of both polarities, and at ff_cold VCTRL = 0 does not either. The shortest full pulse (duration_short) is unchanged in kind and still meets the row at tt and ff. The skew and width rows of 1.5 ps are still missed, and at ff_cold the N pulse of the 260 ps setting has a shelf of 3 to 5 mV near zero between its lobes, which moves its measured zero crossing by about 35 ps.
 
 The monocycle's reference time sets the line margin
 ----------------------------------------------------

@@ -36,7 +36,7 @@ The plan was reviewed before design work started, against the specification alon
      - The model took the monocycle width from W and the driver edge only and left out the output network. Its duration then differs from the transistors by 14 to 71%.
      - high
      - The model passes the block-simulated driver waveform through the shaper's transfer function before it fits the monocycle.
-     - Row model_agreement at every corner. The model bench simulates the transistor pulse at the same VCTRL, and at tt and ss_cold the model's duration is within 0.8% of it.
+     - Row model_agreement at every corner. The model bench simulates the transistor pulse at the same VCTRL, and the model's duration is within 0.45 to 1.0% of it at the five corners.
    * - R6
      - Where the lobes overlap, peak-to-peak depends on each branch's own pulse width. A 3 ps width difference between the P and P-bar paths moves it by 3.5 to 8%.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before design work started, against the specification alon
      - The line budget left out branch skew. The line-to-continuum ratio is 10·(ε² + tan²(πfτ)), so 3 ps of skew alone leaves 16.5 dB at 5 GHz.
      - medium
      - Branch skew held to 1 ps. The model carries the skew term.
-     - Tune bench (``skew_ps``), model bench (each polarity's own zero crossing), rows spectral_lines and spectral_lines_stretch. Skew is not held to 1 ps, so both rows are missed (design notes).
+     - Tune bench (``skew_ps``), model bench (each polarity's own timing from its outer 10% crossings), rows spectral_lines and spectral_lines_stretch. Skew is held to about 5 ps at tt with mismatch, not 1 ps, so spectral_lines is met only at ff (design notes).
    * - R8
      - When EN falls with the clock running, each pulse drains the decoupling, and weak, long pulses still go out for several cycles.
      - medium

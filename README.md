@@ -20,42 +20,48 @@ On the rising CLK edge X falls and Y rises. The tunable delay cell loads its ris
 
 Each driver path passes two VCTRL-tuned stages of the delay cell's kind, one on a rising and one on a falling edge, so the tuned delay cancels in the window and only the slope of the last edge grows with VCTRL. The two tuned stages are equal, and the first drives a replica of the output gate, so the cancellation holds over the whole VCTRL range. The series MIM caps differentiate the driver pulse into the 50 ohm load.
 
-The drawn core (receiver, delay cells, impulse former, modulator and both drivers) is 116 by 65 um. The shaper, the header and the decoupling stay outside it.
+The drawn core (receiver, delay cells, impulse former, modulator and both drivers) is 120 by 65 um. The shaper, the header and the decoupling stay outside it.
 
 ![Core layout](doc/core_layout.png)
 
 ## Results
 
-The table comes from `signoff run signoff/lorimp.toml` on the extracted core (C only, from the drawn layout), with the header and the shaper as schematics, at the five corners of the limits file. The tt column is the typical corner (1.80 V, 27 C). The mismatch rows run ten fixed-seed samples a corner at the VCTRL settings that the nominal circuit gave for 210, 235 and 260 ps.
+The table gives the typical corner (tt, 1.80 V, 27 C) and the worst of the five corners of the limits file. Transistor rows run on the extracted core (C only, from the drawn layout) with the header and the shaper as schematics, and the model rows on the model of the next section. The nominal tune rows come from the tune bench at every corner (`make band`), and the other rows from `signoff run signoff/lorimp.toml`. The mismatch rows run ten fixed-seed samples a corner at the VCTRL settings that the nominal circuit gave for 210, 235 and 260 ps. `doc/datasheet.rst` has the same table with the conditions of each row.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | Bit errors in the BPSK pattern, DATA changed in both clock halves, EN falling with the clock running | 0 | 0 | 0 at every corner | met |
-| Shortest duration that VCTRL reaches | at most 210 ps | 177 ps | 327 ps (ss_cold) | pending at ss |
-| Longest duration that VCTRL reaches | at least 260 ps | 512 ps | 393 ps (ff_hot) | met |
-| Peak-to-peak over the band | at least 100 mV | 287 mV | 177 mV (ss_hot) | met |
-| Polarity match over the band | at most 10% | 3.7% | 19.9% (ss_hot) | pending at ss |
-| Polarity match with mismatch | at most 10% | 3.2 to 7.3% | 23.6% (ss_hot) | pending at ss |
-| Energy per pulse at 10 MHz, VCTRL = VDD | at most 12 pJ | 11.45 pJ | tt only | met |
-| First pulse after EN, duration error | at most 10% | 0.75% | 2.3% (ss_cold) | met |
-| First pulse after EN, amplitude error | at most 10% | 0.11% | 0.18% (ss_cold) | met |
+| Shortest duration that VCTRL reaches | at most 210 ps | 179 ps | 322 ps (ss_cold) | pending at ss_cold and ss_hot |
+| Longest duration that VCTRL reaches | at least 260 ps | 484 ps | 357 ps (ff_hot) | met |
+| Peak-to-peak over the band | at least 100 mV | 276 mV | 154 mV (ss_hot) | met |
+| Polarity match over the band | at most 10% | 4.8% | 15.8% (ss_hot) | pending at ss |
+| Polarity match with mismatch | at most 10% | 4.4 to 5.4% | 16.2% (ss_hot) | pending at ss |
+| Energy per pulse at 10 MHz, VCTRL = VDD | at most 12 pJ | 11.83 pJ | tt only | met |
+| First pulse after EN, duration error | at most 10% | 0.88% | 2.75% (ss_cold) | met |
+| First pulse after EN, amplitude error | at most 10% | 0.09% | 0.23% (ss_cold) | met |
 | Standby current with the clock running | at most 1 uA | | 0.023 uA (ff_hot only) | met |
-| Lowest spectral peak of the band pulses | at least 3.1 GHz | 2.91 GHz | 2.60 GHz (ss_cold) | pending |
-| Highest spectral peak of the band pulses | at most 5 GHz | 4.43 GHz | 4.43 GHz (tt) | met |
-| Miss of the VCTRL search for 210, 235 and 260 ps | at most 2 ps | 0.5 ps | 95 ps (ss_cold) | pending at ss |
-| Width difference between the polarities | at most 1.5 ps | 17.6 ps | 55 ps (ss_hot) | pending |
-| Skew between the polarities | at most 1.5 ps | 7.0 ps | 48.6 ps (ff_cold) | pending |
-| Width difference and skew with mismatch | at most 1.5 ps | 6.3 to 35 ps and 2.1 to 15 ps | 94 ps and 56 ps | pending |
-| Line margin (model) | at least 10 dB | | | model not built |
-| Model duration against transistors | at most 8% | | | model not built |
-| Edge jitter, estimate from .noise of each stage alone (stretch) | below 2 ps | 0.54 ps | 0.84 ps (ss_hot) | met, on the schematic |
-| Window difference of DRVP and DRVN, core alone (`signoff/tx_core.toml`) | at most 1.5 ps | 22.4 ps | 65.3 ps (ss_hot) | pending |
+| Spectral lines under the continuum, PRBS-15 BPSK, with mismatch (model) | at least 10 dB | 8.1 dB | -5.0 dB (ss_cold) | pending, met at ff |
+| Model duration against transistors | at most 8% | 0.70% | 1.0% (ss_hot) | met |
+| Model polarity imbalance at typical (project row) | at most 10% | 5.5% | tt only | met |
+| Lowest spectral peak of the band pulses | at least 3.1 GHz | 3.06 GHz | 2.67 GHz (ss_cold) | pending |
+| Highest spectral peak of the band pulses | at most 5 GHz | 4.27 GHz | 4.27 GHz (tt) | met |
+| Miss of the VCTRL search for 210, 235 and 260 ps | at most 2 ps | 0.3 ps | 95 ps (ss_cold) | pending at ss |
+| Width difference between the polarities | at most 1.5 ps | 1.7 ps | 34 ps (ss_cold) | pending |
+| Skew between the polarities | at most 1.5 ps | 2.2 ps | 42.6 ps (ff_cold) | pending |
+| Width difference and skew with mismatch | at most 1.5 ps | 0.7 to 6.3 ps and 0.7 to 4.8 ps | 42.8 ps (ss_cold) and 50.8 ps (ff_cold) | pending |
+| Edge jitter, estimate from .noise of each stage alone (stretch) | below 2 ps | 0.51 ps | 0.80 ps (ss_hot) | met, on the schematic |
+| Spectral lines, stretch (model) | at least 20 dB | 8.1 dB | -5.0 dB (ss_cold) | missed, gates nothing |
+| Window difference of DRVP and DRVN, core alone (`signoff/tx_core.toml`) | at most 1.5 ps | 1.8 ps | 36.6 ps (ss_cold) | pending |
 
-The drawn core is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (`signoff run signoff/tx_core.toml`). The rows for spectral peak, band reach, width difference and skew are the project's own. At tt a 235 ps monocycle of each polarity comes out as below (`make pulse`, the extracted core at VCTRL = 0.38 V: 230 and 217 ps, 289 and 297 mV, spectral peaks of 3.56 and 4.08 GHz).
+The drawn core is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (`signoff run signoff/tx_core.toml`). The rows for spectral peak, band reach, width difference, skew and the model's imbalance at typical are the project's own. At tt a 235 ps monocycle of each polarity comes out as below (`make pulse`, the extracted core at VCTRL = 0.69 V: 234 and 235 ps, 280 and 294 mV, spectral peaks of 3.49 and 3.68 GHz).
 
 ![Monocycle at tt](doc/monocycle.png)
 
-The circuit meets every transistor row at tt and ff except the spectral peak of the 260 ps pulse (2.76 to 2.94 GHz), and the width and skew rows. At ss the shortest pulse is 285 to 327 ps, so the band is not reached and the band figures come from the nearest pulse. Each row that is not met at every corner stands in `signoff/pending` with its best figure, and `doc/design_notes.rst` gives the cause and the attempts made.
+The circuit meets every transistor row at tt and ff except the spectral peak of the 260 ps pulse (2.82 to 3.06 GHz), and the width and skew rows. At ss_cold the shortest pulse is 322 ps, so the band is not reached and the band figures come from the nearest pulse, and at ss_hot the band starts at 220 ps. The model puts the spectral lines 8.1 dB under the continuum at tt in the worst mismatch sample and meets the 10 dB row at ff. Each row that is not met at every corner stands in `signoff/pending` with its best figure, and `doc/design_notes.rst` gives the cause and the attempts made.
+
+## Model
+
+`lorimp/model.py` describes each polarity as the monocycle y(t) = -2a²A(t - t0)exp(-a²(t - t0)²), whose duration is 3.91/a. The model bench (`python3 -m lorimp.benches.model`) takes each driver's DRV waveform from a transient of the extracted core, at the three band settings and in ten fixed-seed mismatch samples at the middle one, passes it through the shaper's transfer function from an AC run of the shaper, and fits a, A and t0 to the duration, peak-to-peak and outer 10% crossings of the result. It adds the jitter estimate, sums a PRBS-15 BPSK train at 10 MHz exactly at every 10 MHz line from 3.1 to 5 GHz and at eight continuum frequencies beside each, and reports the worst line margin in 1 MHz. It also simulates the transistor pulse at the same VCTRL and reports the difference in duration. The burst bench (`make burst`) gives the energy per pulse of a 32-pulse burst from empty rails as information (16.2 pJ at tt), and `signoff run` leaves it out because no row uses it.
 
 ## Set-up and use
 
