@@ -1,5 +1,6 @@
 power header standby current
 .include spice/power_header.spice
+.include spice/pulse_shaper.spice
 
 * supply and enable held low
 VSUP vdd 0 {vdd}
@@ -12,29 +13,40 @@ RCTRL ctrl_source vctrl 10k
 
 XHEADER vdd en vctrl vddv vddp vddn 0 power_header
 
-* idle driver last stages on VDDP and VDDN, inputs low
-RIDLEP drvp_in 0 50
-XPP1 drvp drvp_in vddp vddp sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPP2 drvp drvp_in vddp vddp sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPP3 drvp drvp_in vddp vddp sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPP4 drvp drvp_in vddp vddp sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPN1 drvp drvp_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPN2 drvp drvp_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPN3 drvp drvp_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPN4 drvp drvp_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCP drvp loadp sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-RLP loadp 0 50
-RIDLEN drvn_in 0 50
-XNP1 drvn drvn_in vddn vddn sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XNP2 drvn drvn_in vddn vddn sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XNP3 drvn drvn_in vddn vddn sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XNP4 drvn drvn_in vddn vddn sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XNN1 drvn drvn_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNN2 drvn drvn_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNN3 drvn drvn_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNN4 drvn drvn_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCN drvn loadn sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-RLN loadn 0 50
+* idle drivers on VDDP and VDDN, inputs low
+RIDLEXP xcp 0 50
+RIDLEYP ycp 0 50
+XMNXP xgp xcp 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMPXP xgp xcp vddp vddp sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMSXP xgp vctrl sxp 0 sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCXP sxp vddp sxp 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNYP ygp ycp 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMPYP ygp ycp vddp vddp sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMSYP ygp vctrl syp 0 sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCYP syp vddp syp 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPGYP mgp ygp vddp vddp sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMPGXP drvp xgp mgp vddp sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMNGXP drvp xgp 0 0 sky130_fd_pr__nfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
+XMNGYP drvp ygp 0 0 sky130_fd_pr__nfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
+RIDLEXN xcn 0 50
+RIDLEYN ycn 0 50
+XMNXN xgn xcn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMPXN xgn xcn vddn vddn sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMSXN xgn vctrl sxn 0 sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCXN sxn vddn sxn 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNYN ygn ycn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMPYN ygn ycn vddn vddn sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMSYN ygn vctrl syn 0 sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCYN syn vddn syn 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNGYN mgn ygn 0 0 sky130_fd_pr__nfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
+XMNGXN drvn xgn mgn 0 sky130_fd_pr__nfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
+XMPGXN drvn xgn vddn vddn sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMPGYN drvn ygn vddn vddn sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* coupling caps, shunt inductor and antenna load
+XSHAPER drvp drvn out 0 pulse_shaper
+RLOAD out 0 50
+CPAD out 0 150f
 
 * second header with its rails shorted to VSS, the leakage bound for any core load
 VSUPB vddb 0 {vdd}
@@ -64,7 +76,7 @@ if i_off <= 0 & i_bound <= 0
   print off_ua
   print off_rails_low_ua
 else
-  echo "standby measure failed"
+  echo "Error: standby measure failed"
 end
 
 * check the rails have settled
@@ -76,7 +88,7 @@ if p_start > 0 & p_end > 0
   let rail_drift_mv = 1000*abs(p_end - p_start)
   print rail_drift_mv
 else
-  echo "rail drift measure failed"
+  echo "Error: rail drift measure failed"
 end
 .endc
 .end
