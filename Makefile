@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DESIGN := $(wildcard benches/design/*.sp)
 
-.PHONY: all deps pulse tables sizes test unit signoff design tune bpsk energy wake standby jitter model burst layout layout-png band tune-samples plots clean
+.PHONY: all deps pulse tables sizes test unit signoff design tune bpsk energy wake standby jitter model burst edges layout layout-png band tune-samples plots clean
 
 all: pulse
 
@@ -53,7 +53,7 @@ tune-samples: layout
 	LORIMP_SEARCH_SAMPLES=1 signoff sim signoff/lorimp.toml tune --out build/tune_samples
 
 # one row bench at one corner
-tune bpsk energy wake standby jitter model burst:
+tune bpsk energy wake standby jitter model burst edges:
 	signoff sim signoff/lorimp.toml $@ --corner $(CORNER)
 
 # datasheet plots from the extracted core and the model, outside CI

@@ -7,15 +7,19 @@ VDD vdd 0 {vdd}
 Vclk clksource 0 PULSE(0 {vdd} 50n 200p 200p 49.8n 100n)
 Rclk clksource clk 50
 
-* pattern 1 0 0 1 1 1 0 1, then 0 1 0 after enable falls
+* pattern 1 0 0 1 1 1 0 1 on the edges from 50 to 750 ns, then DATA keeps
+* toggling on the ten edges after enable falls
 * DATA changes in the middle of the low clock half, except at 575 ns, which is in
 * the middle of the high half and steers the N branch on before a falling edge
 Vdata datasource 0 PWL(0 {vdd} 125n {vdd} 125.1n 0 325n 0 325.1n {vdd} 575n {vdd} 575.1n 0
-+ 725n 0 725.1n {vdd} 825n {vdd} 825.1n 0 925n 0 925.1n {vdd} 1025n {vdd} 1025.1n 0)
++ 725n 0 725.1n {vdd} 825n {vdd} 825.1n 0 925n 0 925.1n {vdd} 1025n {vdd} 1025.1n 0
++ 1125n 0 1125.1n {vdd} 1225n {vdd} 1225.1n 0 1325n 0 1325.1n {vdd} 1425n {vdd} 1425.1n 0
++ 1525n 0 1525.1n {vdd} 1625n {vdd} 1625.1n 0 1725n 0 1725.1n {vdd})
 Rdata datasource data 1k
 
-* enable falls in the middle of a low clock half with the clock running
-Ven ensource 0 PWL(0 {vdd} 825n {vdd} 825.1n 0)
+* wake at 25 ns, in the middle of the low half ahead of the first edge at 50 ns, and
+* sleep at 825 ns, in the middle of a low half, with the clock running on to 1830 ns
+Ven ensource 0 PWL(0 0 25n 0 25.1n {vdd} 825n {vdd} 825.1n 0)
 Ren ensource en 1k
 
 * mid-range control
@@ -26,6 +30,13 @@ Rvctrl vctrlsource vctrl 10k
 Xtx vdd 0 clk en data vctrl out lorimp_tx
 Rload out 0 50
 Cpad out 0 150f
+
+* start from discharged rails and core, so the header charges them from zero
+.ic v(xtx.vddv)=0 v(xtx.vddp)=0 v(xtx.vddn)=0 v(xtx.drvp)=0 v(xtx.drvn)=0
+.ic v(xtx.xcore.x)=0 v(xtx.xcore.y)=0 v(xtx.xcore.xp)=0 v(xtx.xcore.yp)=0
+.ic v(xtx.xcore.xn)=0 v(xtx.xcore.yn)=0
+.ic v(xtx.xcore.xdriverp_xg)=0 v(xtx.xcore.xdriverp_yg)=0
+.ic v(xtx.xcore.xdrivern_xg)=0 v(xtx.xcore.xdrivern_yg)=0
 
 * time points every 5 ps from 0.2 to 3 ns after each rising CLK edge, written by
 * lorimp.bench.grid_lines(), so that every pulse is resolved for its measurements
@@ -69,13 +80,24 @@ Rgrid grid 0 1k
 
 * The default trtol of 7 lets a 50 ps maximum step skip across the monocycle.
 .options trtol=1 reltol=1e-4
-.tran 1p 1110n 0 50p
+.tran 1p 1830n 0 50p
 .control
 set num_threads=1
 set wr_singlescale
 * write 12 digits, because fewer repeat time values near the grid's breakpoints
 set numdgt=12
 set wr_vecnames
+
+* save every node up to the enable edge
+* Every node saved over the whole run would hold hundreds of vectors for 1.8 us,
+* so the wake gets a short run of its own.
+save all
+tran 1p 25n 0 1n
+wrdata bpsk_wake.txt all
+destroy all
+delete all
+
+* run the pattern and the disabled tail
 save v(out) v(clk) v(data) v(en)
 run
 wrdata bpsk.txt v(out) v(clk) v(data) v(en)
