@@ -1,54 +1,55 @@
 * output driver, P branch
-.subckt output_driver_p XP YP DRVP VCTRL VDDP VSS
+.subckt output_driver_p XP YP SELP DRVP VCTRL VDDP VSS
 
-* first tuned stage of each path
-* Each path passes one tuned rising and one tuned falling edge, so the tuned
-* delay cancels in the window. Both tuned stages are the same size and drive the
-* same gate, so the cancellation holds at every VCTRL.
-* 10 and 26 um for a fan-out near 2.3 into the output gate
-XMNX1 XA XP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPX1 XA XP VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
-* The 8 um native switch charges only part of the 16 um2 capacitor within an edge,
-* so a larger switch or capacitor adds energy but little slope.
-XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCX1 SX1 VDDP SX1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNY1 YA YP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPY1 YA YP VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCY1 SY1 VDDP SY1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* local clamp select, high until SELP is well up
+XMNSEL SELB SELP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSEL SELB SELP VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* replica of the output NOR as the first stage's load, second input held on
-XMPRXB MRX VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPRXA XB XA MRX VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMNRXA XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMNRXB XB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMPRYA MRY YA VDDP VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPRYB YB VSS MRY VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMNRYA YB YA VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMNRYB YB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-
-* buffers into the second tuned stage
-XMNXB2 XC XB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPXB2 XC XB VDDP VDDP sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNYB2 YC YB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPYB2 YC YB VDDP VDDP sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* second tuned stage, a copy of the first
-XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPX2 XG XC VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
+* X path, first tuned stage
+XMNX1 XA XP VSS VSS sky130_fd_pr__nfet_01v8 w=1.8337 l=0.15 ad=0.5318 as=0.5318 pd=4.2474 ps=4.2474
+XMPX1 XA XP VDDP VDDP sky130_fd_pr__pfet_01v8 w=5.001 l=0.15 ad=1.4503 as=1.4503 pd=10.582 ps=10.582
+XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=1.3336 l=0.5 ad=0.3867 as=0.3867 pd=3.2472 ps=3.2472
+XMCX1 SX1 VDDP SX1 VSS sky130_fd_pr__nfet_01v8 w=1.5515 l=1.5515 ad=0.4499 as=0.4499 pd=3.683 ps=3.683
+* scaled replica of the output NOR
+XMPRXB MRX VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=15.003 l=0.15 ad=4.3509 as=4.3509 pd=30.586 ps=30.586
+XMPRXA XB XA MRX VDDP sky130_fd_pr__pfet_01v8 w=15.003 l=0.15 ad=4.3509 as=4.3509 pd=30.586 ps=30.586
+XMNRXA XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=4.6676 l=0.15 ad=1.3536 as=1.3536 pd=9.9152 ps=9.9152
+XMNRXB XB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4.6676 l=0.15 ad=1.3536 as=1.3536 pd=9.9152 ps=9.9152
+* buffer and clamp
+XMPBXS MBX SELB VDDP VDDP sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMPBXA XC XB MBX VDDP sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMNBXA XC XB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMNBXS XC SELB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* second tuned stage
+XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMPX2 XG XC VDDP VDDP sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCX2 SX2 VDDP SX2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPY2 YG YC VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCY2 SY2 VDDP SY2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCX2 SX2 VDDP SX2 VSS sky130_fd_pr__nfet_01v8 w=3.8 l=3.8 ad=1.102 as=1.102 pd=8.18 ps=8.18
 
-* output NOR, DRVP high while XG and YG are both low
-* YG's pull-up sits at the rail, so the stack node is charged between pulses.
-* The 60 um stack and 22 um pull-downs put the switching point near 0.83 V, where
-* the NAND of the N driver switches too.
-XMPGY MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPGX DRVP XG MG VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMNGX DRVP XG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMNGY DRVP YG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* Y path, first tuned stage
+XMNY1 YA YP VSS VSS sky130_fd_pr__nfet_01v8 w=1.8337 l=0.15 ad=0.5318 as=0.5318 pd=4.2474 ps=4.2474
+XMPY1 YA YP VDDP VDDP sky130_fd_pr__pfet_01v8 w=5.001 l=0.15 ad=1.4503 as=1.4503 pd=10.582 ps=10.582
+XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=1.3336 l=0.5 ad=0.3867 as=0.3867 pd=3.2472 ps=3.2472
+XMCY1 SY1 VDDP SY1 VSS sky130_fd_pr__nfet_01v8 w=1.5515 l=1.5515 ad=0.4499 as=0.4499 pd=3.683 ps=3.683
+* scaled replica of the output NOR
+XMPRYB MRY VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=15.003 l=0.15 ad=4.3509 as=4.3509 pd=30.586 ps=30.586
+XMPRYA YB YA MRY VDDP sky130_fd_pr__pfet_01v8 w=15.003 l=0.15 ad=4.3509 as=4.3509 pd=30.586 ps=30.586
+XMNRYA YB YA VSS VSS sky130_fd_pr__nfet_01v8 w=4.6676 l=0.15 ad=1.3536 as=1.3536 pd=9.9152 ps=9.9152
+XMNRYB YB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4.6676 l=0.15 ad=1.3536 as=1.3536 pd=9.9152 ps=9.9152
+* buffer and clamp
+XMPBYS MBY SELB VDDP VDDP sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMPBYA YC YB MBY VDDP sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMNBYA YC YB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMNBYS YC SELB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* second tuned stage
+XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMPY2 YG YC VDDP VDDP sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCY2 SY2 VDDP SY2 VSS sky130_fd_pr__nfet_01v8 w=3.8 l=3.8 ad=1.102 as=1.102 pd=8.18 ps=8.18
+
+* output NOR
+XMPGY MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMPGX DRVP XG MG VDDP sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMNGX DRVP XG VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMNGY DRVP YG VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 .ends output_driver_p

@@ -8,7 +8,7 @@ Xreference CKR AR VSS VDDV VSS delay_cell
 Xformer AT AR X Y VDDV VSS impulse_former
 
 * steering and drivers
-Xmodulator X Y DATA EN XP YP XN YN VDDV VSS bpsk_modulator
-Xdriverp XP YP DRVP VCTRL VDDP VSS output_driver_p
-Xdrivern XN YN DRVN VCTRL VDDN VSS output_driver_n
+Xmodulator X Y DATA EN XP YP XN YN SELP SELN VDDV VSS bpsk_modulator
+Xdriverp XP YP SELP DRVP VCTRL VDDP VSS output_driver_p
+Xdrivern XN YN SELN DRVN VCTRL VDDN VSS output_driver_n
 .ends tx_core
