@@ -156,7 +156,7 @@ class Mos:
     def __init__(self, canvas, x, device, a_rail, b_rail=False):
         self.canvas, self.device, self.flip = canvas, device, device.pmos
         self.count, self.wf = fingers(device.w)
-        L = device.l
+        self.length = L = snap(device.l)
         self.x0 = x
         self.strips = [x + SD / 2 + i * (L + SD) for i in range(self.count + 1)]
         self.x1 = x + self.count * L + (self.count + 1) * SD
@@ -175,7 +175,7 @@ class Mos:
         self.canvas.rect(layer, x0, y0, x1, y1, self.flip)
 
     def draw(self):
-        dev, L, wf, d1 = self.device, self.device.l, self.wf, self.d1
+        dev, L, wf, d1 = self.device, self.length, self.wf, self.d1
         self.r(DIFF, self.x0, D0, self.x1, d1)
         implant = PSDM if dev.pmos else NSDM
         self.r(implant, self.x0 - 0.125, D0 - 0.125, self.x1 + 0.125, d1 + 0.125)
@@ -489,18 +489,22 @@ def up(x):
 
 
 def path_cell(blocks):
-    """delay_cell and its following former inverter: one cell, placed twice."""
+    """delay_cell and the two equal taper stages after it: one cell, placed twice."""
     cell = gdstk.Cell("edge_path")
     block = Block(cell)
     delay = blocks["delay_cell"][1]
     former = blocks["impulse_former"][1]
-    for one, two in (("XMPT", "XMPR"), ("XMNT", "XMNR")):
-        if (former[one].w, former[one].l) != (former[two].w, former[two].l):
-            raise SystemExit(f"impulse_former: {one} and {two} differ, so the two paths can't be one drawing")
+    taper = ("1", "2")
+    for stage in taper:
+        for one, two in ((f"XMPT{stage}", f"XMPR{stage}"), (f"XMNT{stage}", f"XMNR{stage}")):
+            if (former[one].w, former[one].l) != (former[two].w, former[two].l):
+                raise SystemExit(f"impulse_former: {one} and {two} differ, so the two paths can't be one drawing")
     inverter(block, delay["XMN1"], delay["XMP1"])
     block.align()
     sw, cap = switched_capacitor(block, delay["XMS"], delay["XMC"])
-    inverter(block, former["XMNT"], former["XMPT"], {"AT": "OUT", "BT": "EDGE"}.get)
+    local = {"AT": "OUT", "T1": "TAPER", "T2": "EDGE"}
+    for stage in taper:
+        inverter(block, former[f"XMNT{stage}"], former[f"XMPT{stage}"], local.get)
     return cell, block, sw, up(block.align())
 
 
@@ -519,8 +523,8 @@ def build(blocks):
     lib.add(path)
     x_t = up(core.align() + 0.4)
     x_r = x_t + width
-    for x, names in ((x_t, {"IN": "CKT", "OUT": "AT", "EDGE": "BT", "CTRL": "VCTRL"}),
-                     (x_r, {"IN": "CKR", "OUT": "AR", "EDGE": "X", "CTRL": None})):
+    for x, names in ((x_t, {"IN": "CKT", "OUT": "AT", "TAPER": "T1", "EDGE": "T2", "CTRL": "VCTRL"}),
+                     (x_r, {"IN": "CKR", "OUT": "AR", "TAPER": "R1", "EDGE": "R2", "CTRL": None})):
         top.add(gdstk.Reference(path, (x, 0)))
         for net, pins in drawn.pins.items():
             if names[net]:
@@ -534,8 +538,10 @@ def build(blocks):
     core.cursor = {False: x_r + width, True: x_r + width}
     dummy(core)
 
+    # last taper stages, then the inverted delay stage
     former = blocks["impulse_former"][1]
-    inverter(core, former["XMNY"], former["XMPY"])
+    for stage in ("T3", "R3", "D1", "D2", "Y"):
+        inverter(core, former["XMN" + stage], former["XMP" + stage])
 
     m = blocks["bpsk_modulator"][1]
     inverter(core, m["XMNSX"], m["XMPSX"])
@@ -546,6 +552,7 @@ def build(blocks):
     nand2(core, m["XMNP2"], m["XMNP1"], m["XMPP1"], m["XMPP2"])
     inverter(core, m["XMNP3"], m["XMPP3"])
     nand2(core, m["XMNN2"], m["XMNN1"], m["XMPN1"], m["XMPN2"])
+    inverter(core, m["XMNN3"], m["XMPN3"])
     nand2(core, m["XMNXP2"], m["XMNXP1"], m["XMPXP1"], m["XMPXP2"])
     nand2(core, m["XMNYP2"], m["XMNYP1"], m["XMPYP1"], m["XMPYP2"])
     nor2(core, m["XMPXN2"], m["XMPXN1"], m["XMNXN1"], m["XMNXN2"])
@@ -570,14 +577,21 @@ def build(blocks):
     # Keep the four met4 columns at least 1.6 um apart whatever the two middles are.
     near, far = 0.8, 2.4 + abs(m_n - m_p)
     column = {"VCTRL": 0.0, xn: m_n - far, xp: m_p - near, yp: m_p + near, yn: m_n + far}
+
+    # land the selects past their rows' own inverters, SELP furthest right
+    sel_p, sel_n = blocks["output_driver_p"][0][2], blocks["output_driver_n"][0][2]
+    column[sel_n] = max(rows_below["output_driver_n"][2], column[yn] + 1.6)
+    column[sel_p] = max(rows_below["output_driver_p"][2], column[sel_n] + 1.6)
     for name, (block, *_) in rows_below.items():
-        for net in (*blocks[name][0][:2], "VCTRL"):
+        for net in (*blocks[name][0][:3], "VCTRL"):
             block.land(net, column[net])
 
     # In the first row they land past its last gate, and their met4 runs there along the
     # track's own height. A column further left lands on a higher track, so no two cross.
     x_land = up(max(front, *column.values()) + 0.8)
-    landing = {"VCTRL": 0.0, yn: x_land, yp: x_land + 1.6, xp: x_land + 3.2, xn: x_land + 4.8}
+    landing = {"VCTRL": 0.0}
+    for step, net in enumerate((sel_p, sel_n, yn, yp, xp, xn)):
+        landing[net] = x_land + 1.6 * step
     for net, x in landing.items():
         core.land(net, x)
 
@@ -589,7 +603,7 @@ def build(blocks):
         core.reach[short] = (core.span(short)[0] - (length[longer] - length[short]), landing[short])
 
     # tracks, rails and the met4 between the rows
-    end = max(x_land + 5.6, *(x for *_, x in rows_below.values()))
+    end = max(max(landing.values()) + 0.8, *(x for *_, x in rows_below.values()))
     below = {}
     for block, *_ in rows_below.values():
         block.route(DRIVER_TRACK)
@@ -627,10 +641,13 @@ def tuned_path(cell, d, path, tie):
     inverter(block, d[f"XMN{path}1"], d[f"XMP{path}1"], nm)
     switched_capacitor(block, d[f"XMS{path}1"], d[f"XMC{path}1"], nm)
 
-    # replica of the output gate, then the buffer
+    # replica of the output gate
     lower, upper = series_first(d[f"{series}R{path}A"], d[f"{series}R{path}B"])
     (nor2 if nor else nand2)(block, lower, upper, d[f"{shunt}R{path}A"], d[f"{shunt}R{path}B"], nm)
-    inverter(block, d[f"XMN{path}B2"], d[f"XMP{path}B2"], nm)
+
+    # buffer, the same kind of gate with the select as its second input
+    lower, upper = series_first(d[f"{series}B{path}A"], d[f"{series}B{path}S"])
+    (nor2 if nor else nand2)(block, lower, upper, d[f"{shunt}B{path}A"], d[f"{shunt}B{path}S"], nm)
 
     # second tuned stage
     inverter(block, d[f"XMN{path}2"], d[f"XMP{path}2"], nm)
@@ -647,13 +664,14 @@ def driver(core, lib, name, ports, d):
     """The X path, the output gate, and the Y path mirrored, so XG and YG reach the gate alike.
 
     Both paths share one device cell. The Y path is drawn once more with its own devices only
-    to name its pins and to check that it gives the same shapes. The replicas tie a different
-    gate of their series pair, so each path has its own wiring cell, with its tracks stretched
-    to the union of both paths' spans.
+    to name its pins and to check that it gives the same shapes. A replica may tie either gate
+    of its series pair, so each path has its own wiring cell, with its tracks stretched to the
+    union of both paths' spans. The select inverters sit right of the Y path.
     """
-    x_in, y_in, rail = ports[0], ports[1], ports[4]
+    x_in, y_in, rail = ports[0], ports[1], ports[5]
     nor = rail_of(d["XMPGX"]) not in RAILS
     tie = "VSS" if nor else rail
+    select = d[f"{'XMP' if nor else 'XMN'}BXS"].g
     devices = gdstk.Cell(f"{name}_path")
     drawn = {"X": tuned_path(devices, d, "X", tie), "Y": tuned_path(gdstk.Cell("scratch"), d, "Y", tie)}
     if shapes(devices) != shapes(drawn["Y"][0].canvas.cell):
@@ -683,7 +701,7 @@ def driver(core, lib, name, ports, d):
     for path, x, mirror in (("X", x_x, False), ("Y", x_y, True)):
         block = drawn[path][0]
         start = ports[0] if path == "X" else ports[1]
-        names = {"IN": start, "G": f"{start}_G", "VCTRL": "VCTRL"}
+        names = {"IN": start, "G": f"{start}_G", "VCTRL": "VCTRL", select: select}
         move = (lambda px: x - px) if mirror else (lambda px: x + px)
         for net, (track, lo, hi) in block.tracks.items():
             core.tracks[f"{start}_{net}"] = (track, min(move(lo), move(hi)), max(move(lo), move(hi)))
@@ -691,7 +709,11 @@ def driver(core, lib, name, ports, d):
             core.pins.setdefault(names[net], []).extend((move(px), py, pmos) for px, py, pmos in pins)
         for cell in (devices, wires[path]):
             core.canvas.place(cell, x, mirror)
-    core.cursor = {False: x_y + 0.5, True: x_y + 0.5}
+    core.cursor = {False: x_y + 0.9, True: x_y + 0.9}
+
+    # select inverters, from the port to the buffers' shared input
+    for key in sorted(key for key in d if key.startswith("XMNSEL")):
+        inverter(core, d[key], d["XMP" + key[3:]])
 
     # stretch the shorter of the XG and YG tracks to the other's length
     spans = {net: core.span(net) for net in (f"{x_in}_G", f"{y_in}_G")}
@@ -743,19 +765,19 @@ def strip(c, lo, hi, flip):
 
 
 # Track of each net in the first row's channel (0 nearest the NMOS half). The nets that
-# go down to the drivers take every other track from 10 up, so their landings have clear
+# go down to the drivers take every other track from 6 up, so their landings have clear
 # neighbours past the last gate, in the order of their met4 columns.
 TRACK = {
     "VCTRL": 0, "CKT": 1, "CKR": 2, "CLK": 3, "N1": 4, "N2": 5,
-    "AT": 3, "BT": 4, "AR": 5, "X": 6, "Y": 7,
-    "XB": 1, "XD": 2, "YB": 3, "YD": 4, "DATA": 5, "DATAB": 8, "EN": 9, "SELPB": 13, "SELP": 11,
-    "SELNB": 7, "YN": 10, "YP": 12, "XP": 14, "XN": 16,
+    "AT": 3, "AR": 3, "T1": 4, "R1": 4, "T2": 5, "R2": 6, "BT": 7, "X": 8, "D1": 9, "D2": 10, "Y": 11,
+    "XB": 1, "XD": 2, "YB": 3, "YD": 4, "DATA": 5, "DATAB": 8, "EN": 9, "SELPB": 13, "SELNB": 7,
+    "SELP": 6, "SELN": 8, "YN": 10, "YP": 12, "XP": 14, "XN": 16,
 }
 
-# The same in the driver rows.
+# The same in the driver rows. SELB in the P row and SELL in the N row reach both buffers.
 DRIVER_TRACK = {
     "VCTRL": 0, "A": 1, "T": 2, "B": 3, "C": 4, "XP_G": 5, "XN_G": 5, "DRVP": 6, "DRVN": 6, "YP_G": 7, "YN_G": 7,
-    "XP": 16, "YP": 16, "XN": 16, "YN": 16,
+    "SELL": 8, "SELB": 9, "XP": 16, "YP": 16, "SELP": 16, "XN": 16, "YN": 16, "SELN": 16,
 }
 
 

@@ -1,6 +1,7 @@
 """Device, gm/ID and inverter tables from ngspice, and the sizes that follow from them."""
 
 import argparse
+import re
 import subprocess
 import sys
 
@@ -162,6 +163,95 @@ def equal_edge_ratio(rows):
     raise SystemExit("rise and fall never cross in the inverter table")
 
 
+# Junction and overlap capacitance, estimates for the energy sum
+JUNCTION_AREA = 1.0e-15     # F per um2 of drain or source
+JUNCTION_SIDE = 0.2e-15     # F per um of drain or source perimeter
+OVERLAP = 0.5e-15           # F per um of gate width, both edges
+NATIVE_DROP = 0.3           # V a native switch leaves across itself at VCTRL = VDD
+
+
+def subcircuits():
+    """{name: (ports, devices, instances)} of every block in spice/.
+
+    devices are (name, [d, g, s, b], model, sizes) and instances (name, [nets], subcircuit).
+    """
+    blocks = {}
+    for path in sorted((ROOT / "spice").glob("*.spice")):
+        current = None
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = blocks.setdefault(words[1], (words[2:], [], []))
+            elif words[0].lower().startswith(".ends"):
+                current = None
+            elif current is not None and words[0][0] in "Xx" and len(words) > 5 and "sky130_fd_pr__" in words[5]:
+                values = {key: float(number) for key, number in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+                current[1].append((words[0], words[1:5], words[5], values))
+            elif current is not None and words[0][0] in "Xx":
+                current[2].append((words[0], words[1:-1], words[-1]))
+    return blocks
+
+
+def flatten(blocks, name, prefix="", nets=None):
+    """Devices of a block and everything below it, with nets named from the top."""
+    ports, devices, instances = blocks[name]
+    rename = dict(zip(ports, nets or ports))
+
+    def net(local):
+        return rename.get(local, f"{prefix}{local}")
+
+    flat = [(prefix + device, [net(terminal) for terminal in terminals], model, size)
+            for device, terminals, model, size in devices]
+    for instance, connections, child in instances:
+        flat += flatten(blocks, child, f"{prefix}{instance}.", [net(terminal) for terminal in connections])
+    return flat
+
+
+def node_capacitance(devices, node, gate_density):
+    """Gate, overlap and junction capacitance that one node sees."""
+    total = 0.0
+    for _, (drain, gate, source, _), model, size in devices:
+        if gate == node:
+            total += size["w"] * size["l"] * gate_density + size["w"] * OVERLAP
+        for terminal, area, side in ((drain, "ad", "pd"), (source, "as", "ps")):
+            if terminal == node:
+                total += size.get(area, 0.0) * JUNCTION_AREA + size.get(side, 0.0) * JUNCTION_SIDE
+    return total
+
+
+# Nodes of tx_core that make one full swing a pulse with the P branch steered: the edge
+# pair and the modulator every pulse, the steered branch and the active driver's path.
+SWINGING = [
+    "Xreceiver.N1", "Xreceiver.N2", "CKT", "CKR", "AT", "AR",
+    "Xformer.R1", "Xformer.R2", "X", "Xformer.T1", "Xformer.T2", "Xformer.BT", "Xformer.D1", "Xformer.D2", "Y",
+    "Xmodulator.XB", "Xmodulator.XD", "Xmodulator.YB", "Xmodulator.YD", "XP", "YP",
+    "Xdriverp.XA", "Xdriverp.XB", "Xdriverp.MBX", "Xdriverp.XC", "Xdriverp.XG",
+    "Xdriverp.YA", "Xdriverp.YB", "Xdriverp.MBY", "Xdriverp.YC", "Xdriverp.YG", "Xdriverp.MG", "DRVP",
+]
+TUNED = ["Xtunable.S", "Xdriverp.SX1", "Xdriverp.SX2", "Xdriverp.SY1", "Xdriverp.SY2"]
+
+
+def energy_terms(vdd, density):
+    """(node, pJ) for every node that swings once a pulse, at VCTRL = VDD, and the total."""
+    devices = flatten(subcircuits(), "tx_core")
+    gate_density = density["nfet_01v8 in inversion"] * 1e-15
+    coupling = 8 * 8 * density["cap_mim_m3_1"] * 1e-15
+    terms = []
+    for node in SWINGING:
+        load = node_capacitance(devices, node, gate_density) + (coupling if node.startswith("DRV") else 0.0)
+        terms.append((node, load * vdd * vdd * 1e12))
+
+    # a tuned capacitor charges to VCTRL less the native switch's drop
+    for node in TUNED:
+        capacitor = next(size for _, terminals, _, size in devices if terminals[0] == node == terminals[2])
+        load = capacitor["w"] * capacitor["l"] * gate_density
+        terms.append((f"{node} (tuned)", load * (vdd - NATIVE_DROP) * vdd * 1e12))
+    terms.append(("total", sum(term[1] for term in terms)))
+    return terms
+
+
 def sizes():
     """Sizes that the subcircuits use, from the tables and the block budgets."""
     typical, slow, fast = read("device_tt"), read("device_ss_cold"), read("device_ff_hot")
@@ -218,15 +308,9 @@ def sizes():
         rows.append(("pulse_shaper", f"pulse, W {width * 1e12:.0f} ps", f"{estimate * 1e12:.0f} ps",
                      f"{edge * 1e12:.0f} ps edges widened by the pole, lobes near {2 * peak * 1e3:.0f} mV peak to peak"))
 
-    # tuned nodes: each active one swings once a period at VCTRL = VDD
-    fixed = (60 + 22) * 1.0e-15 + (10 + 26 + 8) * 0.7e-15
-    switched = 4 * 4 * density["nfet_01v8 in inversion"] * 1e-15
-    held = 0.7 * vdd
-    charge = fixed * vdd + switched * held
-    rows.append(("output_driver", "tuned node charge", f"{charge * 1e12:.2f} pC",
-                 f"{fixed * 1e15:.0f} fF fixed and {switched * 1e15:.0f} fF switched up to {held:.2f} V"))
-    rows.append(("output_driver", "tuned nodes, energy", f"{4 * charge * vdd * 1e12:.1f} pJ",
-                 "four tuned nodes of the active driver a pulse, idle driver still"))
+    # energy per pulse, node by node
+    for node, energy in energy_terms(vdd, density):
+        rows.append(("energy", node, f"{energy:.2f} pJ", "a pulse at VCTRL = VDD, estimate from the sizes"))
 
     # delay cell switch: where a 1.8 V nfet starts to conduct
     table = read("gm_id")
