@@ -541,7 +541,8 @@ def build(blocks):
     # last taper stages, then the inverted delay stage
     former = blocks["impulse_former"][1]
     for stage in ("T3", "R3", "D1", "D2", "Y"):
-        inverter(core, former["XMN" + stage], former["XMP" + stage])
+        if "XMN" + stage in former:
+            inverter(core, former["XMN" + stage], former["XMP" + stage])
 
     m = blocks["bpsk_modulator"][1]
     inverter(core, m["XMNSX"], m["XMPSX"])

@@ -14,5 +14,5 @@ XMS OUT CTRL S VSS sky130_fd_pr__nfet_03v3_nvt w=2.75 l=0.5 ad=0.7975 as=0.7975 
 
 * load capacitor, inverted while S stays below VDDV - Vt
 * 20 um2 puts the longest pulse above 350 ps at ff_hot (tune bench)
-XMC S VDDV S VSS sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMC S VDDV S VSS sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends

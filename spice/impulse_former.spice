@@ -8,27 +8,21 @@ XMPR1 R1 AR VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * fan-out 2
 XMNR2 R2 R1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPR2 R2 R1 VDDV VDDV sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 5 and 15 um hold X under 75 ps into the splitters and the wiring (fan-out near 2.5)
-XMNR3 X R2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPR3 X R2 VDDV VDDV sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* 4 and 12 um hold X under 75 ps into the splitters and their wiring
+XMNR3 X R2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPR3 X R2 VDDV VDDV sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * tunable path taper, its first two stages equal to the reference ones
 XMNT1 T1 AT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPT1 T1 AT VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNT2 T2 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPT2 T2 T1 VDDV VDDV sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* fan-out 1 into the delay stage
-XMNT3 BT T2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPT3 BT T2 VDDV VDDV sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMNT3 BT T2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT3 BT T2 VDDV VDDV sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* inverted delay stage, three inverters
-* Three short stages set the window at VCTRL = 0 and scale with the corner as the
-* rest of the chain does. One stage leaves too short a window for a full pulse.
-XMND1 D1 BT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPD1 D1 BT VDDV VDDV sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMND2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPD2 D2 D1 VDDV VDDV sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* matched to the X stage's load, fan-out near 2.5
-XMNY Y D2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPY Y D2 VDDV VDDV sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* inverted delay stage, one inverter
+* The tunable path's wiring adds about 25 ps to the window on the extracted core,
+* which with this stage gives the window at VCTRL = 0.
+XMPY Y BT VDDV VDDV sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNY Y BT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends impulse_former

@@ -8,53 +8,53 @@ XMNSEL2 SELL SELB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMPSEL2 SELL SELB VDDN VDDN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * X path, first tuned stage, a sixth of the second
-XMNX1 XA XN VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
-XMPX1 XA XN VDDN VDDN sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMCX1 SX1 VDDN SX1 VSS sky130_fd_pr__nfet_01v8 w=1.45 l=1.45 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMNX1 XA XN VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMPX1 XA XN VDDN VDDN sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCX1 SX1 VDDN SX1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * X path, replica of the output NAND at a sixth, second input held high
-XMNRXB MRX VDDN VSS VSS sky130_fd_pr__nfet_01v8 w=4.65 l=0.15 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
-XMNRXA XB XA MRX VSS sky130_fd_pr__nfet_01v8 w=4.65 l=0.15 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
-XMPRXA XB XA VDDN VDDN sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMPRXB XB VDDN VDDN VDDN sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNRXB MRX VDDN VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMNRXA XB XA MRX VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMPRXA XB XA VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMPRXB XB VDDN VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
 
 * X path, buffer and clamp
 * With SELL low, XC is held high and XG low.
-XMNBXS MBX SELL VSS VSS sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 ad=5.568 as=5.568 pd=38.98 ps=38.98
-XMNBXA XC XB MBX VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-XMPBXA XC XB VDDN VDDN sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMPBXS XC SELL VDDN VDDN sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XMNBXS MBX SELL VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
+XMNBXA XC XB MBX VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XMPBXA XC XB VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMPBXS XC SELL VDDN VDDN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * X path, second tuned stage, as in the P driver
-XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMPX2 XG XC VDDN VDDN sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMCX2 SX2 VDDN SX2 VSS sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMPX2 XG XC VDDN VDDN sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCX2 SX2 VDDN SX2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * Y path, a copy of the X path
-XMNY1 YA YN VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
-XMPY1 YA YN VDDN VDDN sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMCY1 SY1 VDDN SY1 VSS sky130_fd_pr__nfet_01v8 w=1.45 l=1.45 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
-XMNRYB MRY VDDN VSS VSS sky130_fd_pr__nfet_01v8 w=4.65 l=0.15 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
-XMNRYA YB YA MRY VSS sky130_fd_pr__nfet_01v8 w=4.65 l=0.15 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
-XMPRYA YB YA VDDN VDDN sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMPRYB YB VDDN VDDN VDDN sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNBYS MBY SELL VSS VSS sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 ad=5.568 as=5.568 pd=38.98 ps=38.98
-XMNBYA YC YB MBY VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-XMPBYA YC YB VDDN VDDN sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMPBYS YC SELL VDDN VDDN sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMPY2 YG YC VDDN VDDN sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMCY2 SY2 VDDN SY2 VSS sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMNY1 YA YN VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMPY1 YA YN VDDN VDDN sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCY1 SY1 VDDN SY1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMNRYB MRY VDDN VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMNRYA YB YA MRY VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMPRYA YB YA VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMPRYB YB VDDN VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMNBYS MBY SELL VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
+XMNBYA YC YB MBY VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XMPBYA YC YB VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMPBYS YC SELL VDDN VDDN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMPY2 YG YC VDDN VDDN sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCY2 SY2 VDDN SY2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * output NAND, DRVN low while XG and YG are both high
 * The dual of the P driver's NOR: 28 um stacked nfets against its 90 um stacked
 * pfets, and 90 um pfets against its 28 um nfets.
-XMNGY MG YG VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMNGX DRVN XG MG VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMPGX DRVN XG VDDN VDDN sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMPGY DRVN YG VDDN VDDN sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMNGY MG YG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMNGX DRVN XG MG VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMPGX DRVN XG VDDN VDDN sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XMPGY DRVN YG VDDN VDDN sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
 .ends output_driver_n

@@ -12,57 +12,57 @@ XMPSEL SELB SELP VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd
 * A sixth of the second tuned stage in every device, loaded by a sixth of the
 * output gate, so both tuned stages shift their edges alike and the tuned delay
 * cancels in the window at every VCTRL.
-XMNX1 XA XP VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
-XMPX1 XA XP VDDP VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMCX1 SX1 VDDP SX1 VSS sky130_fd_pr__nfet_01v8 w=1.45 l=1.45 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMNX1 XA XP VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMPX1 XA XP VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCX1 SX1 VDDP SX1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * X path, replica of the output NOR at a sixth, second input held low
-XMPRXB MRX VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMPRXA XB XA MRX VDDP sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNRXA XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=4.65 l=0.15 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
-XMNRXB XB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4.65 l=0.15 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
+XMPRXB MRX VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMPRXA XB XA MRX VDDP sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMNRXA XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMNRXB XB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
 
 * X path, buffer and clamp
 * The rail-side select device is twice the edge device, so the opening edge of the
 * window is not held back by the stack. With SELB high, XC is held low and XG high.
-XMPBXS MBX SELB VDDP VDDP sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMPBXA XC XB MBX VDDP sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMNBXA XC XB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPBXS MBX SELB VDDP VDDP sky130_fd_pr__pfet_01v8 w=27 l=0.15 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMPBXA XC XB MBX VDDP sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMNBXA XC XB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMNBXS XC SELB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * X path, second tuned stage at fan-out 2.8 into the output gate
 * The 7.5 um switch and 12 um2 capacitor slow the gate input about 1.8 times at
 * VCTRL = VDD (tune bench), which keeps the lobes of the long pulses together.
-XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMPX2 XG XC VDDP VDDP sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMCX2 SX2 VDDP SX2 VSS sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMPX2 XG XC VDDP VDDP sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCX2 SX2 VDDP SX2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * Y path, a copy of the X path
-XMNY1 YA YP VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
-XMPY1 YA YP VDDP VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMCY1 SY1 VDDP SY1 VSS sky130_fd_pr__nfet_01v8 w=1.45 l=1.45 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
-XMPRYB MRY VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMPRYA YB YA MRY VDDP sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNRYA YB YA VSS VSS sky130_fd_pr__nfet_01v8 w=4.65 l=0.15 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
-XMNRYB YB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4.65 l=0.15 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
-XMPBYS MBY SELB VDDP VDDP sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMPBYA YC YB MBY VDDP sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMNBYA YC YB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNY1 YA YP VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMPY1 YA YP VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCY1 SY1 VDDP SY1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMPRYB MRY VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMPRYA YB YA MRY VDDP sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMNRYA YB YA VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMNRYB YB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMPBYS MBY SELB VDDP VDDP sky130_fd_pr__pfet_01v8 w=27 l=0.15 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMPBYA YC YB MBY VDDP sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMNBYA YC YB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMNBYS YC SELB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMPY2 YG YC VDDP VDDP sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMCY2 SY2 VDDP SY2 VSS sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMPY2 YG YC VDDP VDDP sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCY2 SY2 VDDP SY2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * output NOR, DRVP high while XG and YG are both low
 * 90 um stacked pfets and 28 um nfets: the smallest gate that gives a full pulse
 * of the right polarity at VCTRL = 0 at ss_cold within the energy budget. Its
 * pull-up matches the N driver's stacked pull-down at tt.
-XMPGY MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMPGX DRVP XG MG VDDP sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMNGX DRVP XG VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMNGY DRVP YG VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMPGY MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XMPGX DRVP XG MG VDDP sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XMNGX DRVP XG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMNGY DRVP YG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 .ends output_driver_p
