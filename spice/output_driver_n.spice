@@ -1,53 +1,60 @@
 * output driver, N branch
-.subckt output_driver_n XN YN DRVN VCTRL VDDN VSS
+.subckt output_driver_n XN YN SELN DRVN VCTRL VDDN VSS
 
-* first tuned stage of each path
-* Each path passes one tuned rising and one tuned falling edge, so the tuned
-* delay cancels in the window. Both tuned stages are the same size and drive the
-* same gate, so the cancellation holds at every VCTRL.
-* 10 and 26 um for a fan-out near 2.3 into the output gate
-XMNX1 XA XN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPX1 XA XN VDDN VDDN sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
-* The 8 um native switch charges only part of the 16 um2 capacitor within an edge,
-* so a larger switch or capacitor adds energy but little slope.
-XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCX1 SX1 VDDN SX1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNY1 YA YN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPY1 YA YN VDDN VDDN sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCY1 SY1 VDDN SY1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* local clamp select, SELL low until SELN passes about 1 V
+XMNSEL1 SELB SELN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSEL1 SELB SELN VDDN VDDN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNSEL2 SELL SELB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPSEL2 SELL SELB VDDN VDDN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* replica of the output NAND as the first stage's load, second input held on
-XMNRXB MRX VDDN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMNRXA XB XA MRX VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMPRXA XB XA VDDN VDDN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPRXB XB VDDN VDDN VDDN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMNRYA MRY YA VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMNRYB YB VDDN MRY VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMPRYA YB YA VDDN VDDN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPRYB YB VDDN VDDN VDDN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* X path, first tuned stage, a sixth of the second
+XMNX1 XA XN VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMPX1 XA XN VDDN VDDN sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCX1 SX1 VDDN SX1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
-* buffers into the second tuned stage
-XMNXB2 XC XB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPXB2 XC XB VDDN VDDN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNYB2 YC YB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPYB2 YC YB VDDN VDDN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* X path, replica of the output NAND at a sixth, second input held high
+XMNRXB MRX VDDN VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMNRXA XB XA MRX VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMPRXA XB XA VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMPRXB XB VDDN VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
 
-* second tuned stage, a copy of the first
-XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPX2 XG XC VDDN VDDN sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCX2 SX2 VDDN SX2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPY2 YG YC VDDN VDDN sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCY2 SY2 VDDN SY2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* X path, buffer and clamp
+* With SELL low, XC is held high and XG low.
+XMNBXS MBX SELL VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
+XMNBXA XC XB MBX VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XMPBXA XC XB VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMPBXS XC SELL VDDN VDDN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* X path, second tuned stage, as in the P driver
+XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMPX2 XG XC VDDN VDDN sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCX2 SX2 VDDN SX2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=5.98 ps=5.98
+
+* Y path, a copy of the X path
+XMNY1 YA YN VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMPY1 YA YN VDDN VDDN sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCY1 SY1 VDDN SY1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMNRYB MRY VDDN VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMNRYA YB YA MRY VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMPRYA YB YA VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMPRYB YB VDDN VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMNBYS MBY SELL VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
+XMNBYA YC YB MBY VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XMPBYA YC YB VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMPBYS YC SELL VDDN VDDN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMPY2 YG YC VDDN VDDN sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCY2 SY2 VDDN SY2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * output NAND, DRVN low while XG and YG are both high
-* YG's pull-down sits at ground, so the stack node is empty between pulses.
-* The dual of the P driver's NOR, switching near 0.86 V
+* The dual of the P driver's NOR: 28 um stacked nfets against its 90 um stacked
+* pfets, and 90 um pfets against its 28 um nfets.
 XMNGY MG YG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XMNGX DRVN XG MG VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMPGX DRVN XG VDDN VDDN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPGY DRVN YG VDDN VDDN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMPGX DRVN XG VDDN VDDN sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XMPGY DRVN YG VDDN VDDN sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
 .ends output_driver_n

@@ -1,54 +1,68 @@
 * output driver, P branch
-.subckt output_driver_p XP YP DRVP VCTRL VDDP VSS
+.subckt output_driver_p XP YP SELP DRVP VCTRL VDDP VSS
 
-* first tuned stage of each path
-* Each path passes one tuned rising and one tuned falling edge, so the tuned
-* delay cancels in the window. Both tuned stages are the same size and drive the
-* same gate, so the cancellation holds at every VCTRL.
-* 10 and 26 um for a fan-out near 2.3 into the output gate
-XMNX1 XA XP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPX1 XA XP VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
-* The 8 um native switch charges only part of the 16 um2 capacitor within an edge,
-* so a larger switch or capacitor adds energy but little slope.
-XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCX1 SX1 VDDP SX1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNY1 YA YP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPY1 YA YP VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCY1 SY1 VDDP SY1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* local clamp select
+* SELB stays high until SELP passes about 1 V, so the clamp holds through a wake
+* while VDDV is still low. Its slow edges are harmless because SELP moves only
+* between pulses.
+XMNSEL SELB SELP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSEL SELB SELP VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* replica of the output NOR as the first stage's load, second input held on
-XMPRXB MRX VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPRXA XB XA MRX VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMNRXA XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMNRXB XB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMPRYA MRY YA VDDP VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPRYB YB VSS MRY VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMNRYA YB YA VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMNRYB YB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* X path, first tuned stage
+* A sixth of the second tuned stage in every device, loaded by a sixth of the
+* output gate, so both tuned stages shift their edges alike and the tuned delay
+* cancels in the window at every VCTRL.
+XMNX1 XA XP VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMPX1 XA XP VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCX1 SX1 VDDP SX1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
-* buffers into the second tuned stage
-XMNXB2 XC XB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPXB2 XC XB VDDP VDDP sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNYB2 YC YB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPYB2 YC YB VDDP VDDP sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* X path, replica of the output NOR at a sixth, second input held low
+XMPRXB MRX VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMPRXA XB XA MRX VDDP sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMNRXA XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMNRXB XB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
 
-* second tuned stage, a copy of the first
-XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPX2 XG XC VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCX2 SX2 VDDP SX2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPY2 YG YC VDDP VDDP sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCY2 SY2 VDDP SY2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* X path, buffer and clamp
+* The rail-side select device is twice the edge device, so the opening edge of the
+* window is not held back by the stack. With SELB high, XC is held low and XG high.
+XMPBXS MBX SELB VDDP VDDP sky130_fd_pr__pfet_01v8 w=27 l=0.15 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMPBXA XC XB MBX VDDP sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMNBXA XC XB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMNBXS XC SELB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* X path, second tuned stage at fan-out 2.8 into the output gate
+* The 7.5 um switch and 12 um2 capacitor slow the gate input about 1.8 times at
+* VCTRL = VDD (tune bench), which keeps the lobes of the long pulses together.
+XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMPX2 XG XC VDDP VDDP sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCX2 SX2 VDDP SX2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=5.98 ps=5.98
+
+* Y path, a copy of the X path
+XMNY1 YA YP VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMPY1 YA YP VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCY1 SY1 VDDP SY1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMPRYB MRY VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMPRYA YB YA MRY VDDP sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
+XMNRYA YB YA VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMNRYB YB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+XMPBYS MBY SELB VDDP VDDP sky130_fd_pr__pfet_01v8 w=27 l=0.15 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMPBYA YC YB MBY VDDP sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMNBYA YC YB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMNBYS YC SELB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMPY2 YG YC VDDP VDDP sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCY2 SY2 VDDP SY2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * output NOR, DRVP high while XG and YG are both low
-* YG's pull-up sits at the rail, so the stack node is charged between pulses.
-* The 60 um stack and 22 um pull-downs put the switching point near 0.83 V, where
-* the NAND of the N driver switches too.
-XMPGY MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPGX DRVP XG MG VDDP sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* 90 um stacked pfets and 28 um nfets: the smallest gate that gives a full pulse
+* of the right polarity at VCTRL = 0 at ss_cold within the energy budget. Its
+* pull-up matches the N driver's stacked pull-down at tt.
+XMPGY MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XMPGX DRVP XG MG VDDP sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XMNGX DRVP XG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XMNGY DRVP YG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 .ends output_driver_p
