@@ -267,34 +267,32 @@ def sizes():
     density = {row["device"]: float(row["ff_per_um2"]) for row in read("capacitance")}
     coupling = 8 * 8 * density["cap_mim_m3_1"] * 1e-15
     load = coupling + 0.09e-12 + 0.01e-12
-    current = load * 0.8 * vdd / 35e-12
+    current = load * 0.8 * vdd / 50e-12
     idsat_n = value(typical, "idsat_ua_per_um", kind="nfet", l_um="0.15") * 1e-6
     idsat_p = value(typical, "idsat_ua_per_um", kind="pfet", l_um="0.15") * 1e-6
     stack = 10 * round(2 * current / idsat_p / 10)
     rows.append(("output_driver", "NOR pull-up stack", f"2 x {stack} um",
-                 f"{current * 1e3:.1f} mA for a 35 ps edge into {load * 1e15:.0f} fF through two in series"))
+                 f"{current * 1e3:.1f} mA for a 50 ps edge into {load * 1e15:.0f} fF through two in series"))
     rows.append(("output_driver", "NAND pull-down stack", f"2 x {2 * round(stack * idsat_p / idsat_n / 2)} um",
                  f"the dual of the NOR stack at p/n {idsat_n / idsat_p:.2f}"))
 
-    # header: leakage picks the length, on-resistance the width
-    limit = 0.06e-6
+    # header: leakage picks the length, the pulse current the width
+    limit = 0.6e-6
+    switches = 1680
     for length in ("0.15", "0.18", "0.25"):
         leakage = value(fast, "ioff_pa_per_um", kind="pfet", l_um=length) * 1e-12
-        if leakage * 190 < limit:
+        if leakage * switches < limit:
             break
-    rail = 20e-12
-    settle = 6e-9
-    resistance = settle / (np.log(100) * rail)
-    ron = value(slow, "ron_ohm_um", kind="pfet", l_um=length)
-    width = 10 * int(np.ceil(ron / resistance / 10))
     rows.append(("power_header", "switch length", f"{length} um",
-                 f"190 um leak {leakage * 190 * 1e9:.1f} nA at ff_hot, under {limit * 1e9:.0f} nA"))
+                 f"{switches} um leak {leakage * switches * 1e9:.0f} nA at ff_hot, under {limit * 1e9:.0f} nA"))
+
+    # Nothing sits behind a switch, so its on-resistance alone carries the pulse current.
+    peak = 10e-3
+    resistance = 0.03 * vdd / peak
+    ron = value(typical, "ron_ohm_um", kind="pfet", l_um=length)
+    width = 10 * int(np.ceil(ron / resistance / 10))
     rows.append(("power_header", "driver rail switch", f"{width} um",
-                 f"{resistance:.0f} ohm settles {rail * 1e12:.0f} pF to 1% in {settle * 1e9:.0f} ns at ss_cold"))
-    charge = 1e-12
-    units = int(np.ceil(charge / (0.03 * vdd) / 1.8e-12))
-    rows.append(("power_header", "driver rail decoupling", f"{units} x 30 um square",
-                 f"{charge * 1e12:.0f} pC pulse droops under 3%"))
+                 f"{resistance:.1f} ohm holds the rail within 3% at {peak * 1e3:.0f} mA peak at tt"))
 
     # output pole, in every duration and amplitude estimate
     node = 2 * coupling + 150e-15 + 10e-15

@@ -3,11 +3,8 @@
 
 * phase splitters
 * An inverter feeds the P branch and an always-on gate the N branch, so both
-* branches see each edge after one stage.
-* Each splitter carries the edges of one branch only, so its threshold mismatch
-* goes straight into W_P - W_N and the skew. At 1 and 3 um the splitters added
-* about 9 ps rms, at 4 and 12 um about 2 ps. The YB pull-down closes the P window
-* and added 1.2 ps at 4 um, so it is 8 um.
+* branches see each edge after one stage. The YB pull-down closes the P window,
+* so it is twice the others.
 XMNSX XB X VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPSX XB X VDDV VDDV sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNTX XD VDDV X VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,25 +34,21 @@ XMPN3 SELN SELNB VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd
 * P branch steering, NAND with SELP
 * The select device sits next to the output, so an idle branch's XP and YP
 * stay clamped high while XB and YB still switch below it.
-* The XP fall opens the P window and the YP rise closes it. The 6.5 um stack and
-* the 11.7 um pull-up match both edges to the N branch's timing behind the
-* transmission gates (extracted core at tt). The XP rise and YP fall
-* happen only on the falling CLK edge and keep their sizes.
+* Each output drives about 38 fF of wiring to the P driver (extracted core). The
+* XP fall opens the P window and the YP rise closes it, so those two are strong,
+* and the XP rise and YP fall, which come only on the falling CLK edge, are not.
 XMNXP1 XP SELP MXP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNXP2 MXP XB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMPXP1 XP XB VDDV VDDV sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPXP2 XP SELP VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNYP1 YP SELP MYP VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNYP2 MYP YB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Each 0.1 um here moves the YP rise by about 1 ps, and the finger count moves it
-* by a few ps more through the wiring, so trim it on the extracted core.
 XMPYP1 YP YB VDDV VDDV sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMPYP2 YP SELP VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * N branch steering, NOR with SELNB, select device next to the output
-* The 23 um stack and the XN pull-down were tuned on the tune bench at tt for
-* equal widths of both polarities. The YN fall closes the N window, and at 5 um
-* its pull-down added about 1 ps rms to W_N through threshold mismatch, so it is 8 um.
+* The XN rise opens the N window through the stack, so the static select device
+* is the wider one and the switching device keeps its gate load down.
 XMPXN1 XN SELNB MXN VDDV sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XMPXN2 MXN XD VDDV VDDV sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMNXN1 XN XD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -15,7 +15,7 @@ XMPSEL SELB SELP VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd
 XMNX1 XA XP VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 XMPX1 XA XP VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 XMSX1 XA VCTRL SX1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCX1 SX1 VDDP SX1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMCX1 SX1 VDDP SX1 VSS sky130_fd_pr__nfet_01v8 w=1.1 l=1.1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * X path, replica of the output NOR at a sixth, second input held low
 XMPRXB MRX VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
@@ -24,7 +24,7 @@ XMNRXA XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 p
 XMNRXB XB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
 
 * X path, buffer and clamp
-* The rail-side select device is twice the edge device, so the opening edge of the
+* The rail-side select device is wider than the edge device, so the opening edge of the
 * window is not held back by the stack. With SELB high, XC is held low and XG high.
 XMPBXS MBX SELB VDDP VDDP sky130_fd_pr__pfet_01v8 w=27 l=0.15 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XMPBXA XC XB MBX VDDP sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -32,8 +32,9 @@ XMNBXA XC XB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9
 XMNBXS XC SELB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * X path, second tuned stage at fan-out 2.8 into the output gate
-* The 7.5 um switch and 12 um2 capacitor slow the gate input about 1.8 times at
-* VCTRL = VDD (tune bench), which keeps the lobes of the long pulses together.
+* The 6 um switch and 7.3 um2 capacitor slow the gate input as VCTRL rises,
+* which keeps the lobes of the long pulses together. More capacitance
+* moves the spectral peak up but costs energy at VCTRL = VDD.
 XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
 XMPX2 XG XC VDDP VDDP sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
 XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -43,7 +44,7 @@ XMCX2 SX2 VDDP SX2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=
 XMNY1 YA YP VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 XMPY1 YA YP VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCY1 SY1 VDDP SY1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMCY1 SY1 VDDP SY1 VSS sky130_fd_pr__nfet_01v8 w=1.1 l=1.1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XMPRYB MRY VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
 XMPRYA YB YA MRY VDDP sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
 XMNRYA YB YA VSS VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
@@ -58,9 +59,9 @@ XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=
 XMCY2 SY2 VDDP SY2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * output NOR, DRVP high while XG and YG are both low
-* 90 um stacked pfets and 28 um nfets: the smallest gate that gives a full pulse
-* of the right polarity at VCTRL = 0 at ss_cold within the energy budget. Its
-* pull-up matches the N driver's stacked pull-down at tt.
+* 70 um stacked pfets and 22 um nfets. A larger gate shortens the pulse at ss but
+* costs its own charge and the tuned charge of both inputs, and the energy budget
+* stops it here.
 XMPGY MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XMPGX DRVP XG MG VDDP sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XMNGX DRVP XG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58

@@ -1,12 +1,27 @@
 * power header
 .subckt power_header VDD EN VCTRL VDDV VDDP VDDN VSS
 
-* Enable inverter
-* 2 um pulls the switch gates down over about 2 ns, which keeps the inrush near
-* 5 mA and still wakes the rails in under 3 ns at ss_cold
-XENN GATE EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Enable inverters
+* The soft-start switches turn on at once and ramp the empty rails over a few
+* nanoseconds, so every driver node follows its own rail and its clamp holds.
+* A rail that jumps in under a nanosecond outruns the clamps, and the output
+* gates fire a lobe of about a third of the pulse before the first edge.
+XENNF SOFT EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XENPF SOFT EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The main switches' gate is pulled down hard only once both driver rails are
+* up, through a stack gated by the rails themselves, so the hand-over tracks the
+* corner. The weak device alone turns the switches on if the rails stall.
+XENN GATE EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XENN1 GATE EN MEN1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XENN2 MEN1 VDDP MEN2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XENN3 MEN2 VDDN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * turns the switches off within about 10 ns of EN falling
 XENP GATE EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Soft-start switches, long to limit the charging current
+XSVDDV VDDV SOFT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSVDDP VDDP SOFT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSVDDN VDDN SOFT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Header switches
 * Each rail has its own switch, so one driver's pulse does not move the other's

@@ -25,11 +25,15 @@ STAGES = {
     "receiver_reference": ("xcore.ckr", "xcore.xreceiver.n2", [("xcore.ckr", "fall", P_WINDOW)]),
     "delay_tunable": ("xcore.at", "xcore.ckt", [("xcore.at", "rise", P_WINDOW)]),
     "delay_reference": ("xcore.ar", "xcore.ckr", [("xcore.ar", "rise", P_WINDOW)]),
-    "former_inverter": ("xcore.xformer.bt", "xcore.at", [("xcore.xformer.bt", "fall", P_WINDOW)]),
+    "former_t1": ("xcore.xformer.t1", "xcore.at", [("xcore.xformer.t1", "fall", P_WINDOW)]),
+    "former_t2": ("xcore.xformer.t2", "xcore.xformer.t1", [("xcore.xformer.t2", "rise", P_WINDOW)]),
+    "former_inverter": ("xcore.xformer.bt", "xcore.xformer.t2", [("xcore.xformer.bt", "fall", P_WINDOW)]),
     "former_y": ("xcore.y", "xcore.xformer.bt", [("xcore.y", "rise", P_WINDOW),
                                                  ("xcore.xmodulator.yd", "rise", N_WINDOW)]),
-    "former_x": ("xcore.x", "xcore.ar", [("xcore.x", "fall", P_WINDOW),
-                                         ("xcore.xmodulator.xd", "fall", N_WINDOW)]),
+    "former_r1": ("xcore.xformer.r1", "xcore.ar", [("xcore.xformer.r1", "fall", P_WINDOW)]),
+    "former_r2": ("xcore.xformer.r2", "xcore.xformer.r1", [("xcore.xformer.r2", "rise", P_WINDOW)]),
+    "former_x": ("xcore.x", "xcore.xformer.r2", [("xcore.x", "fall", P_WINDOW),
+                                                 ("xcore.xmodulator.xd", "fall", N_WINDOW)]),
     "splitter_x": ("xcore.xmodulator.xb", "xcore.x", [("xcore.xmodulator.xb", "rise", P_WINDOW)]),
     "splitter_y": ("xcore.xmodulator.yb", "xcore.y", [("xcore.xmodulator.yb", "fall", P_WINDOW)]),
     "steering_xp": ("xcore.xp", "xcore.xmodulator.xb", [("xcore.xp", "fall", P_WINDOW)]),
@@ -41,8 +45,10 @@ STAGES = {
 # each path up to the modulator as (stage, noise node); the drivers are traced
 SHARED = [("receiver_1", "xcore.xreceiver.n1"), ("receiver_2", "xcore.xreceiver.n2")]
 TUNABLE = SHARED + [("receiver_tunable", "xcore.ckt"), ("delay_tunable", "xcore.at"),
+                    ("former_t1", "xcore.xformer.t1"), ("former_t2", "xcore.xformer.t2"),
                     ("former_inverter", "xcore.xformer.bt")]
-REFERENCE = SHARED + [("receiver_reference", "xcore.ckr"), ("delay_reference", "xcore.ar")]
+REFERENCE = SHARED + [("receiver_reference", "xcore.ckr"), ("delay_reference", "xcore.ar"),
+                      ("former_r1", "xcore.xformer.r1"), ("former_r2", "xcore.xformer.r2")]
 PATHS = {
     "tunable P": TUNABLE + [("former_y", "xcore.y"), ("splitter_y", "xcore.xmodulator.yb"),
                             ("steering_yp", "xcore.yp")],
