@@ -60,7 +60,7 @@ tune bpsk energy wake standby jitter model burst edges:
 plots: pulse
 	$(PYTHON) -m lorimp.curves --extracted build/extracted/tx_core.spice
 	$(PYTHON) -m lorimp.spectrum --extracted build/extracted/tx_core.spice
-	$(PYTHON) -m lorimp.burst --extracted build/extracted/tx_core.spice
+	$(PYTHON) -m lorimp.burst --extracted build/extracted/tx_core.spice --plot doc/energy_burst.png
 	$(PYTHON) layout/png.py build/layout/tx_core.gds doc/core_layout.png
 
 # the drawn core and its LVS schematics in build/layout

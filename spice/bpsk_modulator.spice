@@ -43,7 +43,7 @@ XMPXP1 XP XB VDDV VDDV sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 XMPXP2 XP SELP VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNYP1 YP SELP MYP VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNYP2 MYP YB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPYP1 YP YB VDDV VDDV sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMPYP1 YP YB VDDV VDDV sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 ad=2.987 as=2.987 pd=21.18 ps=21.18
 XMPYP2 YP SELP VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * N branch steering, NOR with SELNB, select device next to the output

@@ -3,24 +3,26 @@
 lorimp is a carrier-less impulse-radio UWB transmit core for SKY130. Each rising edge of a 10 MHz clock fires one Gaussian-like monocycle into a 50 ohm antenna. DATA sets its polarity (BPSK), and the analog voltage VCTRL tunes its duration, which is meant to cover 210 to 260 ps and put the spectrum in the 3.1 to 5 GHz band. Between pulses every node is static, so the core draws only leakage, and a pfet_01v8 header cuts even that when EN is low. The supply range is 1.62 to 1.98 V over -40 to 85 C.
 
 ```
-          VDD ──[power_header]── VDDV, VDDP, VDDN (gated rails, MIM decoupling each, VCTRL decoupling)
+  VDD (MIM decoupling) ──[power_header: soft start, then main switches]── VDDV, VDDP, VDDN
                      EN
-CLK ─[clock_receiver]─┬─ CKT ─[delay_cell CTRL=VCTRL]─ AT ─[inv]─[inv]─ Y (late edge, rises)
-                      └─ CKR ─[delay_cell CTRL=VSS  ]─ AR ─[inv]─────── X (early edge, falls)
+CLK ─[clock_receiver]─┬─ CKT ─[delay_cell CTRL=VCTRL]─ AT ─[taper]─[inv]─ Y (late edge, rises)
+                      └─ CKR ─[delay_cell CTRL=VSS  ]─ AR ─[taper]─────── X (early edge, falls)
 
 X, Y ─[bpsk_modulator]─┬─ XP, YP: X and Y when DATA=1 and EN=1, else both clamped high
         DATA, EN       └─ XN, YN: X-bar and Y-bar when DATA=0 and EN=1, else both clamped low
 
-XP, YP ─[output_driver_p: tuned stage, NOR replica, buffers, tuned stage, NOR ]─ DRVP (rests low)  ─┐
-XN, YN ─[output_driver_n: tuned stage, NAND replica, buffers, tuned stage, NAND]─ DRVN (rests high) ─┤
+XP, YP ─[output_driver_p: tuned stage, replica, clamped buffer, tuned stage, NOR ]─ DRVP (rests low)  ─┐
+XN, YN ─[output_driver_n: tuned stage, replica, clamped buffer, tuned stage, NAND]─ DRVN (rests high) ─┤
                                      [pulse_shaper] C_P, C_N ─ OUT, 33 nH shunt (Q 10) to VSS ┘
 ```
 
-On the rising CLK edge X falls and Y rises. The tunable delay cell loads its rising edge with an NMOS capacitor switched by VCTRL, so the gap between the two edges grows with VCTRL. The modulator steers both edges into one driver and clamps the other driver's inputs at their rest levels. The output gate forms the pulse from the two edges: DRVP = NOR is high, or DRVN = NAND is low, for the window between them. No narrow pulse travels before the output gate. The phase splitters of the modulator are sized against threshold mismatch, because each carries the edges of one branch only, and the steering is trimmed on the extracted core so that both polarities have the same width and timing. The shortest windows then fall under what the output gate can pass, so the lowest VCTRL settings (up to about 0.23 V at tt) give no full pulse.
+On the rising CLK edge X falls and Y rises. The tunable delay cell loads its rising edge with an NMOS capacitor switched by VCTRL, so the gap between the two edges grows with VCTRL. Each delay cell drives a small inverter and a fan-out-2 taper, so every untuned edge of the pulse path is sharp and the window at VCTRL = 0 scales with the corner as an inverter chain does. The modulator steers both edges into one driver and clamps the other driver's inputs at their rest levels. The output gate forms the pulse from the two edges: DRVP = NOR is high, or DRVN = NAND is low, for the window between them. No narrow pulse travels before the output gate.
 
-Each driver path passes two VCTRL-tuned stages of the delay cell's kind, one on a rising and one on a falling edge, so the tuned delay cancels in the window and only the slope of the last edge grows with VCTRL. The two tuned stages are equal, and the first drives a replica of the output gate, so the cancellation holds over the whole VCTRL range. The series MIM caps differentiate the driver pulse into the 50 ohm load.
+Each driver path passes two VCTRL-tuned stages of the delay cell's kind, one on a rising and one on a falling edge, so the tuned delay cancels in the window and only the slope of the last edge grows with VCTRL. The first tuned stage is a sixth of the second in every device and drives a replica of the output gate at a sixth, so both stages see the same relative load. The buffer between them is a NOR (P) or NAND (N) gate on the driver's own rail, and a select that is low whenever EN is low or VDDV is down holds the driver at rest through it. The series MIM caps differentiate the driver pulse into the 50 ohm load.
 
-The drawn core (receiver, delay cells, impulse former, modulator and both drivers) is 120 by 65 um. The shaper, the header and the decoupling stay outside it.
+The decoupling sits on VDD ahead of the header, so a wake charges only the core's own capacitance. Small soft-start switches fill the empty rails over a few nanoseconds, and the main switches, sized so that their on-resistance alone holds each rail within 3% during a pulse, turn on once both driver rails are up.
+
+The drawn core (receiver, delay cells, impulse former, modulator and both drivers) is 130 by 65 um. The shaper, the header and the decoupling stay outside it.
 
 ![Core layout](doc/core_layout.png)
 
