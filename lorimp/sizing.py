@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -225,7 +226,7 @@ def node_capacitance(devices, node, gate_density):
 # pair and the modulator every pulse, the steered branch and the active driver's path.
 SWINGING = [
     "Xreceiver.N1", "Xreceiver.N2", "CKT", "CKR", "AT", "AR",
-    "Xformer.R1", "Xformer.R2", "X", "Xformer.T1", "Xformer.T2", "Xformer.BT", "Xformer.D1", "Xformer.D2", "Y",
+    "Xformer.R1", "Xformer.R2", "X", "Xformer.T1", "Xformer.T2", "Xformer.BT", "Y",
     "Xmodulator.XB", "Xmodulator.XD", "Xmodulator.YB", "Xmodulator.YD", "XP", "YP",
     "Xdriverp.XA", "Xdriverp.XB", "Xdriverp.MBX", "Xdriverp.XC", "Xdriverp.XG",
     "Xdriverp.YA", "Xdriverp.YB", "Xdriverp.MBY", "Xdriverp.YC", "Xdriverp.YG", "Xdriverp.MG", "DRVP",
@@ -248,8 +249,31 @@ def energy_terms(vdd, density):
         capacitor = next(size for _, terminals, _, size in devices if terminals[0] == node == terminals[2])
         load = capacitor["w"] * capacitor["l"] * gate_density
         terms.append((f"{node} (tuned)", load * (vdd - NATIVE_DROP) * vdd * 1e12))
+
+    # wiring of the same nodes, where the core has been extracted
+    extracted = ROOT / "build" / "extracted" / "tx_core.spice"
+    if extracted.is_file():
+        wiring = extracted_wiring(extracted)
+        load = sum(wiring.get(node.lower().replace(".", "_"), 0.0) for node in SWINGING)
+        terms.append(("wiring (extracted)", load * vdd * vdd * 1e12))
     terms.append(("total", sum(term[1] for term in terms)))
     return terms
+
+
+def extracted_wiring(path):
+    """Capacitance of every net to anything, from the capacitors of a C-only extraction."""
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
+    wiring = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Cc":
+            match = re.match(r"([-+0-9.eE]+)([afp]?)", words[3].lower())
+            if not match:
+                raise SystemExit(f"{path}: capacitor value {words[3]} not read")
+            value = float(match.group(1)) * scale.get(match.group(2), 1.0)
+            for net in words[1:3]:
+                wiring[net.lower()] = wiring.get(net.lower(), 0.0) + value
+    return wiring
 
 
 def sizes():

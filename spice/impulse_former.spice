@@ -23,6 +23,8 @@ XMPT3 BT T2 VDDV VDDV sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 * inverted delay stage, one inverter
 * The tunable path's wiring adds about 25 ps to the window on the extracted core,
 * which with this stage gives the window at VCTRL = 0.
+* Y falls only on the falling CLK edge, where a weak pull-down keeps it behind
+* the rise of X, so neither output gate fires there.
 XMPY Y BT VDDV VDDV sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNY Y BT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNY Y BT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends impulse_former
