@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, against the specification alone, and the faults found were fixed in the plan. A second reading of the plan added cases S1 to S3, and the first circuit added S4. S1 and S4 could not be fixed within the first plan, so the impulse is now formed in the output stage from two steered edges, and that second plan was reviewed again (cases V1 to V5). The table keeps each failing case, its severity, the fix and the bench or run that covers it. A cover that is not met stands in ``signoff/pending``.
+The plan was reviewed before design work started, against the specification alone, and the faults found were fixed in the plan. A second reading of the plan added cases S1 to S3, and the first circuit added S4. S1 and S4 could not be fixed within the first plan, so the impulse is now formed in the output stage from two steered edges, and that second plan was reviewed again (cases V1 to V5). Probes of the second circuit's extracted core gave cases C1 to C7, and the revised plan (a fast pulse path, the decoupling ahead of the header, clamps on the drivers' own rails) was reviewed once more (cases D1 to D4). The table keeps each failing case, its severity, the fix and the bench or run that covers it. A cover that is not met stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The plan was reviewed before design work started, against the specification alon
    * - S4
      - The impulse travels as a pulse through the buffer, the pass-gate multiplexer and the driver. On the tune bench at tt (schematic) a pulse under about 140 ps at P died on the way, and the corner factors put the limit near twice that at ss. With W at 28 ps for VCTRL = 0, VCTRL below 1.35 V gave no output at all at tt.
      - high
-     - Fixed by the second plan: only full edges travel, and no VCTRL setting loses its pulse at any corner (tune bench, ``settings_without_pulse`` is 0). The shortest pulse is now set by the untuned edges and the window that the N pulse needs, 177 ps at tt and 285 and 327 ps at ss_hot and ss_cold on the extracted core, so duration_short and band_reach are still missed at ss (design notes).
+     - Fixed by the second plan: only full edges travel. The shortest pulse is now set by the window that the output gate needs for a full pulse, 170 ps at tt and 247 and 265 ps at ss_hot and ss_cold on the third circuit's extracted core, so duration_short and band_reach are still missed at ss, and the lowest VCTRL settings give no full pulse (case C2, design notes).
      - Tune bench (``settings_without_pulse``, ``band_miss_ps``), rows duration_short and band_reach.
    * - V1
      - A native-switched capacitor delays a rising crossing of the next stage's threshold by a different amount than a falling one. With tuned stages only at the output gate inputs, the P window would grow by what the N window loses, tens of picoseconds near VCTRL = 0.9 V, and the falling-edge order could be lost.
@@ -107,3 +107,58 @@ The plan was reviewed before design work started, against the specification alon
      - medium
      - Kept as a budget. The CI time of every landing is recorded with it.
      - CI run time in the landing notes.
+   * - C1
+     - The second circuit's pulse path was slow. Its X and Y edges were 145 and 191 ps at tt and 165 and 264 ps at ss_cold on the extracted core, and the window at VCTRL = 0 grew 2.5 times from tt to ss_cold, where a fan-out-of-four chain slows 1.36 times. The short end was 322 ps at ss_cold.
+     - high
+     - Each delay cell drives a small inverter and a fan-out-2 taper, and the delay stage is one inverter. The window at VCTRL = 0 grows 1.55 times from tt to ss_cold at the former and 1.47 to 1.49 times at the output gates on the extracted core (edge bench). The short end at ss is still missed, because the output gate needs a wider window than the budget allows (design notes, four attempts).
+     - Edge bench (``make edges``) at tt and ss_cold, rows duration_short and band_reach at every corner.
+   * - C2
+     - At low VCTRL the output gates gave runts whose polarity the gates' input feedthrough decided, so no full pulse came out below about 0.23 V at tt and 0.3 to 0.4 V at ss, and the band sat at 0.59 to 0.78 V at tt with 26 ps per 100 mV.
+     - high
+     - A full pulse of both polarities now comes out from VCTRL = 0.225 V at tt and from 0 at ff, and the band moved to 0.59 to 0.93 V at tt, 14 to 16 ps per 100 mV (tune bench, extracted core). A full pulse at every VCTRL and every corner is not reached within the energy budget, and the settings without a pulse stand in ``signoff/pending``.
+     - Tune bench (settings without a full pulse, at every corner).
+   * - C3
+     - The second circuit spent 11.83 pJ a pulse at VCTRL = VDD, mostly in replica gates as large as the output gates and in 60 um series stacks.
+     - medium
+     - The first tuned stage and its replica are a sixth of the second stage and the output gate, the output gates are 70 and 22 um, and ``lorimp/sizing.py`` sums the energy node by node with the extracted wiring.
+     - Rows energy and energy_budget (at most 8 pJ at tt), ``make sizes``, the split by rail in the design notes.
+   * - C4
+     - 47 pF of MIM behind the header switches was charged from empty at every wake, about 150 pJ, so a 32-pulse burst cost 16.2 pJ a pulse against 11.8 pJ settled.
+     - medium
+     - The decoupling is on VDD ahead of the switches, and the switches are sized so that their on-resistance alone holds each rail within 3% during a pulse.
+     - ``make burst`` (32-pulse energy a pulse against settled, whole EN cycle), ``benches/design/power_header.sp`` (droop, wake time, cycle charge).
+   * - C5
+     - The dual output gates' edges drifted apart with the corner, up to 34 ps of width difference at ss_cold and 42.6 ps of skew at ff_cold, and the model's line margin was -5.0 dB at ss_cold.
+     - medium
+     - The gates are sized as duals at tt. Their pull-up and pull-down still shift against each other at ss, so the rows stay pending with their figures.
+     - Rows width_difference, skew and their mismatch rows, spectral_lines, edge bench (DRV swings).
+   * - C6
+     - The datasheet's spectrum passed the indoor limit of FCC Part 15 Subpart F (section 15.517) in 0.96 to 1.61 GHz by 1.1 dB at full amplitude.
+     - low
+     - Not rerun for the third circuit.
+     - Datasheet spectrum plot (``make plots``, not rerun).
+   * - C7
+     - CI took 36 minutes on 8 cores, mostly the tune search bisecting towards a short end that ss cannot reach.
+     - low
+     - The bpsk bench's maximum step outside the time-point grid is 200 ps. The tune search still bisects at ss.
+     - CI time in the landing notes.
+   * - D1
+     - A 6 pJ target is inconsistent with a 120 and 44 um output gate, whose inputs need 3.7 to 5.6 pJ of tuned charge.
+     - high
+     - The energy target is 8 pJ and the output gate 70 and 22 um. The 120 and 44 um gate costs 9.66 pJ on the schematic (design notes).
+     - Row energy_budget, ``make sizes``.
+   * - D2
+     - Switches sized for 3% droop are 1,200 to 2,000 um, and a wake bench that stops before EN falls never counts their gates.
+     - medium
+     - The switches are 700 um on each driver rail and 280 um on VDDV, and the burst bench integrates the supply current over the whole EN cycle. The switch gates are charged from VDD when EN rises, so EN's fall takes almost nothing (design notes).
+     - ``make burst``, ``benches/design/power_header.sp`` (cycle charge).
+   * - D3
+     - Fan-out 3 cannot give 40 ps edges: a fan-out-3 chain has 61 to 75 ps at tt and 66 to 98 ps at ss_cold.
+     - medium
+     - Edge budgets of 75 ps at tt and 100 ps at ss_cold, and a window ratio of at most 1.5 between ss_cold and tt.
+     - Edge bench (``make edges``) at tt and ss_cold, recorded in the design notes.
+   * - D4
+     - After EN falls the running clock empties VDDV while VDDP holds, and at a wake VDDP rises ahead of VDDV, so inputs clamped to VDDV let the P gate fire.
+     - medium
+     - Each driver's buffers are NOR (P) and NAND (N) gates on the driver's own rail, held by a select that is low whenever EN is low or VDDV is down. A wake from empty rails then still fired a lobe of 36% of the settled peak, because the rails filled in under a nanosecond, so soft-start switches fill the rails first and the main switches follow once both driver rails are up.
+     - bpsk bench (wake from empty rails, 1 us of clock after EN falls, any lobe over 10% of the settled peak), rows function_typical and function.
