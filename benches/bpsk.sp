@@ -80,7 +80,7 @@ Rgrid grid 0 1k
 
 * The default trtol of 7 lets a 50 ps maximum step skip across the monocycle.
 .options trtol=1 reltol=1e-4
-.tran 1p 1830n 0 200p
+.tran 1p 1830n 0 50p
 .control
 set num_threads=1
 set wr_singlescale

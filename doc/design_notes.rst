@@ -1,7 +1,101 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the circuit, with its cause and the fix. Figures name the run that made them, and all are schematic figures unless stated otherwise. Runs called the chain are whole-chain transients of the core and shaper with ideal rails, made while sizing and not kept in the project. The second circuit (the impulse formed in the output stage) comes first, and the first circuit's notes follow.
+Each entry is a design failure met while building the circuit, with its cause and the fix. Figures name the run that made them and say whether they come from the schematic or the extracted core. Runs called the chain are whole-chain transients of the core and shaper made while sizing, through ``lorimp.benches.tune`` and ``lorimp.bench`` at one corner, and not kept in the project. The third circuit (tapered edge pair, scaled first tuned stages, clamps on the drivers' own rails and the decoupling ahead of the header) comes first, then the second circuit's notes and the first circuit's.
+
+Slow edges set the window at ss
+-------------------------------
+
+The second circuit's extracted core had X and Y edges of 145 and 191 ps at tt and 165 and 264 ps at ss_cold, because each delay cell's 3 um pull-up drove a 16 um inverter straight into the modulator. Its window at VCTRL = 0 grew from 26 ps at tt to 65 ps at ss_cold, 2.5 times, where a fan-out-of-four chain slows 1.36 times, and the shortest pulse at ss_cold was 322 ps. Each delay cell now drives a 1 and 3 um inverter, and a fan-out-2 taper sharpens the edge before the modulator. The third circuit's edge bench gives the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge bench, extracted core
+     - tt
+     - ss_cold
+   * - X, Y edges at VCTRL = 0
+     - 75 and 101 ps
+     - 72 and 110 ps
+   * - XP, YP edges
+     - 61 and 86 ps
+     - 64 and 128 ps
+   * - XN, YN edges
+     - 92 and 59 ps
+     - 128 and 65 ps
+   * - P gate inputs XG, YG
+     - 65 and 80 ps
+     - 72 and 102 ps
+   * - N gate inputs XG, YG
+     - 77 and 69 ps
+     - 103 and 73 ps
+   * - Window at the former, VCTRL = 0 and VDD
+     - 41.5 and 225 ps
+     - 64.5 and 401 ps
+   * - Windows at the P and N gates, VCTRL = 0
+     - 58.3 and 50.1 ps
+     - 86.6 and 73.4 ps
+   * - DRVP and DRVN swing, VCTRL = 0
+     - 885 and 646 mV
+     - 527 and 595 mV
+   * - DRVP and DRVN swing, VCTRL = VDD
+     - 1826 and 1835 mV
+     - 1668 and 1675 mV
+
+``make edges CORNER=tt`` and ``make edges CORNER=ss_cold`` made them. The former's window at VCTRL = 0 now grows 1.55 times from tt to ss_cold, and the gate windows 1.47 and 1.49 times, against 2.5 before. Y, YP and XN still miss the 75 ps budget at tt and 100 ps at ss_cold, because each drives about 18 to 38 fF of wiring from a stage sized for the energy budget, and the drivers' tuned rising inputs pass 100 ps at ss_cold because the native switch conducts a little at VCTRL = 0. At VCTRL = 0 the gates give runts of 0.5 to 0.9 V, and the first full pulse of both polarities comes at 0.225 V at tt.
+
+The window at VCTRL = 0 came from the wiring
+--------------------------------------------
+
+On the schematic a three-inverter delay stage gave a 72 ps window at the former at tt. The extracted core adds 25 ps to it, because the tunable path has three more stages and their wiring than the reference path, and a 75 ps window then gave a 221 ps P pulse at VCTRL = 0 at tt (chain, extracted core). The delay stage is now one inverter, which leaves 43 ps at the former at tt on the extracted core. The wiring of each modulator output is about 38 fF, against 12 fF of driver input, so the steering gates were sized on the extracted core: the edges that open and close the windows have 14 to 28 um devices, and the edges of the falling CLK edge keep small ones.
+
+Replica gates and a large output gate took the energy
+-----------------------------------------------------
+
+The second circuit spent 11.83 pJ a pulse at VCTRL = VDD on the extracted core. Its replica gates were as large as the output gates and its series stacks were 60 um. The first tuned stage of each path is now a sixth of the second in every device, and it drives a replica of the output gate at a sixth. Both tuned stages then see the same relative load and input slope, so the tuned delay still cancels in the window, and the replica is the stage that restores the edge for the buffer. The output gates went from 90 and 28 um to 70 and 22 um, and the splitters from 3 and 9 um to 2 and 6 um, when the extracted core gave 9.9 pJ. The energy bench now gives 7.94 pJ on the extracted core at tt (``make energy``). With a separate source for each rail of the extracted core at tt and VCTRL = VDD, the core draws 3.03 pJ from VDDV, 2.51 pJ from VDDP and 2.41 pJ from VDDN per average pulse, and 6.71 pJ in all at VCTRL = 0 (a deck of the core on three supplies, not kept in the project). ``make sizes`` sums the same energy node by node from the device sizes and the extracted wiring and gives 7.45 pJ. The difference is crowbar current and the internal nodes of the stacks.
+
+The short end is not reached at ss
+----------------------------------
+
+The shortest pulse of both polarities at ss is set by the window that the output gate needs for a full pulse, not by the edges. The edge bench on the extracted core at ss_cold shows it: at VCTRL = 0 the gate windows are 86.6 and 73.4 ps and every gate input edge is 72 to 103 ps, yet DRVP and DRVN swing only 527 and 595 mV, and the tune bench finds the first full pulse of both polarities at 0.405 V, at 263 and 298 ps. Below that window the gate gives a runt, and the feedthrough of its inputs through the gate's overlap capacitance puts a precursor above 10% of the runt's peak, so the polarity reads wrong. At ss_cold the NOR's stacked pfets are weaker against its nfets than the NAND's stacked nfets against its pfets, so the P pulse turns into a runt first and the N pulse is the longer one. These attempts were run on the chain:
+
+#. The output gate of the bare stage, 120 um stacked and 44 um, with a three-inverter delay stage. The shortest pulse at ss_cold was 247 and 243 ps at VCTRL = 0 (schematic), and the energy 9.66 pJ at tt.
+#. The same gate with a one-inverter delay stage. Both polarities are full only from VCTRL = 0.3 V at ss_cold, at 229 and 223 ps (schematic).
+#. A 90 and 28 um gate with the first tuned stage and replica at a quarter in place of a sixth. The shortest pulse at ss_cold was 226 and 237 ps (schematic) for 0.36 pJ more.
+#. Neutralizing capacitors of 3 um2 from the buffer outputs to DRVP and DRVN, to cancel the feedthrough. The N pulse was lost at tt up to VCTRL = 0.2 V, and both were lost at ss_cold up to 0.3 V (schematic).
+
+None of them gives 210 ps at ss within the 8 pJ budget. A gate that holds the short end at ss needs a full pulse from a window under about 70 ps there, which takes an output gate larger than 120 and 44 um and tuned capacitance in proportion, about 10 pJ a pulse. duration_short, band_reach and the polarity rows at ss stay pending with their figures.
+
+A stiff core rail shortened the P pulse
+---------------------------------------
+
+The steering was trimmed for equal widths when VDDV sat behind a 30 um switch with 7 pF. That rail drooped at every clock edge, which slowed the YP rise that closes the P window and the XN rise that opens the N window, both drawn from VDDV. With the 280 um switch and no MIM behind it, the P pulse came out 13 to 16 ps shorter than the N pulse at tt (chain, extracted core, VCTRL 0.675 and 0.9 V). Doubling the VDDP switch or adding the old MIM behind the switches changed it by under 3 ps, while doubling the VDDV switch made it 17 to 20 ps. The YP pull-up went from 14 to 10.3 um, which leaves 0.4 to 1.0 ps of width difference and 0.6 to 3.1 ps of skew at tt on the same chain.
+
+The 260 ps pulse peaks under 3.1 GHz at tt and ff
+--------------------------------------------------
+
+The band search on the extracted core puts the spectral peak of the 260 ps pulse at 3.05 and 3.23 GHz (P and N) at tt, 2.86 and 2.82 GHz at ff_cold and 2.91 and 3.13 GHz at ff_hot (``make band``). The peak times the duration is about 0.79 at tt and 0.74 at ff_cold, where 0.81 is needed, because the tuned stages slow the gate inputs less than the window grows. Three attempts on the chain (extracted core of each variant, tt and ff_cold near 260 ps):
+
+#. Tuned capacitors of the second stages from 7.3 to 11.6 um2, switches from 6 to 7.5 um, the first stages in proportion. 3.07 and 3.20 GHz at 260 and 262 ps at tt, 2.83 and 2.75 GHz at 260 and 271 ps at ff_cold, so no gain, for about 0.2 pJ more.
+#. The tunable delay cell's capacitor from 9 to 6.3 um2, so that the band moves up the VCTRL range where the drivers' capacitors load more of the swing. The product rose to 0.81 at tt and 0.76 at ff_cold, but the longest pulse at ff_cold fell to about 240 ps, under the 260 ps row.
+#. Coupling capacitors of 9 by 9 um in place of 8 by 8 um. The product was 0.81 at tt and 0.75 at ff_cold.
+
+spectral_peak_low stays pending with its figures.
+
+A strong Y pull-down let the N gate fire on the falling CLK edge
+----------------------------------------------------------------
+
+With a 5 um pull-down on Y, Y fell only one stage after X rose on the falling CLK edge, and the N steering's 3 um pull-down on XN is slow there. On the output_driver bench (schematic, tt) YG of the N driver then rose up to 27.8 ps before XG fell at the lowest VCTRL settings, and the P driver's order was -0.8 ps, so both gates overlapped their inputs on the falling edge. A 1 um pull-down on Y delays its fall, which opens and closes no window, and the order is now at least 102 ps over the sweep on the same bench.
+
+A wake from empty rails fired a lobe
+------------------------------------
+
+With the decoupling ahead of the header, the rails filled in under a nanosecond, and the bpsk bench from empty rails found a lobe of 60.5 mV, 36% of the settled peak, 2 ns after EN rose (extracted core at tt). Every driver node starts at 0 and rises with its rail, and a stage fed by another stage that is still rising cannot hold its clamp, so the output gates pass part of the rail step to OUT. A slower gate drive alone moved the lobe to 14 and 24 mV at tt and ss_cold, because at ss_cold the logic resolves suddenly near 1.1 V of rail, and it left the main switches half on at the first pulse (duration error 117% at ss_hot). Small soft-start switches now fill the rails over 3 to 8 ns, and a stack gated by VDDP and VDDN pulls the main switches' gate down only once both driver rails are up, so the hand-over tracks the corner. The lobe before the first edge is then 3.4 to 8.7 mV at the five corners, and the main switches are nearly fully on at the first pulse (a 45 ns wake deck from the bpsk bench, extracted core).
+
+The switch gates charge at the wake, not at EN's fall
+-----------------------------------------------------
+
+The gate capacitance of a header switch lies between its gate and its channel and well, which sit on VDD. When EN rises and the gate is pulled down, VDD supplies that charge, and EN's fall then takes almost nothing (0.19 pJ at tt on the header's design bench). The burst bench therefore integrates the supply current over the whole EN cycle, and the cost of the switches shows up in the wake.
 
 A scaled first tuned stage unbalanced the two polarities
 ---------------------------------------------------------
@@ -13,7 +107,7 @@ The fix makes both tuned stages the same size and gives them the same conditions
 An idle branch leaked edges to OUT
 ----------------------------------
 
-The steering NAND and NOR first had the edge input next to their output. In the idle branch the select device was off, but charge sharing through the switching edge device still dipped XP, and the kick reached DRVP through the output NOR's large devices. ``benches/design/bpsk_modulator.sp`` showed OUT moving 12.9 mV when DATA rose in the high half of the clock. The select device now sits next to the output and the rest clamps are 3 um (P) and 1.5 um (N), which brought it to 8.5 mV (tt, same bench). That is still over the 5 mV budget but under the 25 mV that the bpsk bench counts as a pulse.
+The steering NAND and NOR first had the edge input next to their output. In the idle branch the select device was off, but charge sharing through the switching edge device still dipped XP, and the kick reached DRVP through the output NOR's large devices. ``benches/design/bpsk_modulator.sp`` showed OUT moving 12.9 mV when DATA rose in the high half of the clock. The select device now sits next to the output and the rest clamps are 3 um (P) and 1.5 um (N), which brought it to 8.5 mV (tt, same bench). That is still over the 5 mV budget but under the 10% of the settled peak that the bpsk bench counts as a lobe.
 
 Switched capacitors tune the DRV edges only weakly
 --------------------------------------------------
@@ -25,17 +119,6 @@ The native switch loads a node only below VCTRL less its threshold, and its body
 #. Thin-oxide nfet_01v8_lvt switches (8 um with 25 um2, and 16 um with 36 um2) gave 0.78 and 0.82 both times, with no tuning below about 0.5 V.
 
 The product has to reach about 0.81 at 260 ps. The row spectral_peak_low is pending with its best figure.
-
-The short end is not reached at ss
-----------------------------------
-
-The shortest valid pulse is a window of about 80 ps at the output gate inputs with untuned edges of about 50 ps (fan-out near 2.3). Both scale with the corner, so 200 ps at tt became 282 ps at ss_hot on the schematic (tune bench, ``signoff sim ... tune --corner ss_hot``), and 177 ps became 285 ps on the extracted core after the retune below. Three attempts, each on the chain at tt and VCTRL = 0:
-
-#. A 5.5 um pull-up in place of 4 um in the impulse former's last inverter narrowed the window, but the N pulse then came out with the wrong polarity. DRVN swung only 1.1 V, and the coupling of the NAND's rising input into DRVN reached OUT first.
-#. A larger tuned stage (14 and 36 um) and output gate (80 and 30 um) left the shortest duration at 188 ps, because the heavier modulator load widened the window again.
-#. Thin-oxide switches, which leave every capacitor off at VCTRL = 0, left it at 185 ps.
-
-Faster untuned edges need stages with a fan-out near 1.2, which with the replica loads would cost about 1.6 times the tuned-node energy, past the 12 pJ row at VCTRL = VDD (11.45 pJ now at tt on the extracted core). duration_short and band_reach are pending at ss.
 
 Extraction lengthened the shortest pulse
 ----------------------------------------
@@ -185,7 +268,7 @@ The model first fitted a, A and t0 of the monocycle to the shaped driver pulse b
 Block bench figures
 -------------------
 
-Each block bench runs one block with its next stage as load, on the schematic at tt (``make design CORNER=tt``). The drawn blocks no longer carry wire-load estimates, so these figures are faster than the extracted core's. Budgets come from the block table of the plan.
+Each block bench runs one block with its next stage as load, on the schematic at tt (``make design CORNER=tt``, run on the third circuit before the Y pull-down went from 5 to 1 um; the output_driver bench was run again after it). The drawn blocks carry no wire-load estimates, so these figures are faster than the extracted core's. Budgets come from the block table of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -194,20 +277,20 @@ Each block bench runs one block with its next stage as load, on the schematic at
      - Figures at tt
      - Budget
    * - delay_cell
-     - Delta from 0 to 256 ps over 13 VCTRL settings, smallest step 6.5 ps. VCTRL kickback 4.6 mV through 10 kohm with 9 pF of decoupling.
-     - met
+     - Delta from 0 to 111 ps over 13 VCTRL settings, smallest step 2.7 ps. VCTRL kickback 5.1 mV through 10 kohm with 9 pF of decoupling.
+     - kickback over 5 mV
    * - impulse_former
-     - W from 18 to 287 ps. X and Y edges up to 133 ps into the wider phase splitters. On the falling CLK edge Y falls at least 512 ps after X rises.
-     - edges over 40 ps
+     - W from 29 to 192 ps, X and Y edges up to 60 ps. On the falling CLK edge Y falls at least 29.6 ps after X rises.
+     - met
    * - bpsk_modulator
-     - Skew between the branches up to 15.8 ps on this bench's load, because the steering is trimmed for the whole chain on the extracted core. OUT moves up to 9.3 mV when DATA changes in the high half of the clock.
+     - Skew between the branches up to 15.0 ps on this bench's load, because the steering is trimmed for the whole chain on the extracted core. OUT moves up to 9.1 mV when DATA changes in the high half of the clock.
      - skew over 1 ps, movement over 5 mV
    * - output_driver
-     - Duration 108 to 414 ps, at least 84 mV peak to peak. At VCTRL = 0 and 0.225 V DRVP reaches only 27 and 39% of the supply and DRVN 15 and 29%, so 8 edge measures find no edge there. Where the edges are full, DRVP's rise and DRVN's fall differ by 30 to 34%, DRVP's fall and DRVN's rise by 1.2 to 7.7%. Falling-edge order at least 668 ps. At most 5.3 pJ a pulse in the drivers.
+     - Duration 116 to 318 ps, at least 132 mV peak to peak. Up to VCTRL = 0.9 V the DRV edges of at least one driver do not reach 90% of the supply, so 9 edge measures find no edge there. Where the edges are full, DRVP's rise and DRVN's fall differ by 19 to 23%, DRVP's fall and DRVN's rise by 1.5 to 5.6%. Falling-edge order at least 102 ps. At most 3.0 pJ a pulse in the drivers.
      - edge match over 5%, runts at the bottom of VCTRL
    * - pulse_shaper
-     - Third lobe at most 2.1% of peak at both ends of the band.
+     - Third lobe at most 2.2% of peak at both ends of the band.
      - met
    * - power_header
-     - Rails within 1% 6.4 ns after EN, droop 0.95%.
+     - Rails within 1% 8.4 ns after EN, droop 2.4% through the switch alone, 10.6 pJ for a whole EN cycle with the bench's stand-in core.
      - met
