@@ -3,14 +3,16 @@ lorimp UWB transmit core
 
 lorimp is a carrier-less impulse-radio UWB transmitter for the 3.1 to 5 GHz band on SKY130. Each rising edge of CLK sends one Gaussian-like monocycle into a 50 ohm antenna. DATA selects its polarity (BPSK), and the analog voltage VCTRL sets its duration. Between pulses every node is static, so the core draws only leakage, and when EN is low a pfet_01v8 header cuts its supply. There is no trim, so every figure here is untrimmed.
 
-The IP is the subcircuit ``lorimp_tx`` in ``spice/lorimp_tx.spice``. It contains the drawn core ``tx_core`` (clock receiver, two delay cells, impulse former, BPSK modulator and both output drivers), the power header with its MIM decoupling, and the pulse shaper (two MIM coupling capacitors and the shunt inductor).
+The IP is the subcircuit ``lorimp_tx`` in ``spice/lorimp_tx.spice``. It contains the drawn core ``tx_core`` (clock receiver, two delay cells, impulse former, BPSK modulator and both output drivers), the power header with its MIM decoupling on VDD, and the pulse shaper (two MIM coupling capacitors and the shunt inductor).
 
 Operation
 ---------
 
 On each rising CLK edge the core forms two edges, an early one (X) and a late one (Y), whose spacing grows with VCTRL. The modulator steers both edges into the driver of the selected polarity and holds the other driver at rest. The output gate of that driver is active between the two edges, so DRVP rises (DATA = 1) or DRVN falls (DATA = 0) for that window. The coupling capacitor and the shunt inductor differentiate the driver pulse into OUT, which gives a positive-first monocycle for DATA = 1 and a negative-first one for DATA = 0. The falling CLK edge sends nothing.
 
-VCTRL also loads the last edges of each driver through switched capacitors, so the driver's edges slow as the pulse widens, and the monocycle keeps its shape over the band. At the bottom of the VCTRL range the window is too short for the output gate, and the negative pulse is lost first. Up to about 0.25 V, depending on the corner, no full pulse of both polarities goes out, so keep VCTRL at the band settings below.
+VCTRL also loads the last edges of each driver through switched capacitors, so the driver's edges slow as the pulse widens, and the monocycle keeps its shape over the band. At the bottom of the VCTRL range the window is too short for the output gate, which then gives a runt. VCTRL up to about 0.3 V gives no full pulse of both polarities at tt, nor up to about 0.35 V at ss_cold and ss_hot, so keep VCTRL at the band settings below.
+
+When EN rises, small soft-start switches fill the empty rails over a few nanoseconds, and the main header switches turn on once both driver rails are up. Each driver holds its own branch at rest through a gate on its own rail, so no lobe goes out while the rails fill or after EN falls.
 
 Ports
 -----
@@ -57,7 +59,7 @@ Timing
    * - CLK edges (10 to 90%), through 50 ohm
      - 200 ps or faster
    * - Zero crossing of the monocycle after the rising CLK edge (extracted core, band pulses)
-     - about 1.0 ns at tt, 1.4 ns at ss_cold
+     - about 1.05 ns at tt, 1.5 ns at ss_cold
 
 When EN falls, both branches are clamped at once, so no weakened pulse goes out while the rails decay. DATA may change in either half of the clock.
 
@@ -86,9 +88,7 @@ The shunt inductor is not a kit device. The IP models it as 33 nH with 82.9 ohm 
 Setting the duration
 --------------------
 
-You set the duration with VCTRL. The curves below come from the extracted core at the five corners (``python3 -m lorimp.curves``, nine settings from 0 to VDD at each corner). The corner moves the curve, so you must find the setting for a wanted duration on each die, for example by measuring the spectrum.
-
-.. image:: duration_vctrl.png
+You set the duration with VCTRL. The corner moves the curve of duration against VCTRL, so you must find the setting for a wanted duration on each die, for example by measuring the spectrum. ``python3 -m lorimp.curves`` plots the curves of the extracted core at the five corners; the plot was not renewed for this circuit, and the table below comes from the band search of the tune bench.
 
 The settings that give 210, 235 and 260 ps on the nominal extracted core are recorded in ``lorimp/band_settings.toml`` (``make band``).
 
@@ -102,37 +102,37 @@ The settings that give 210, 235 and 260 ps on the nominal extracted core are rec
      - 260 ps
      - Shortest pulse
    * - tt (1.80 V, 27 C)
-     - 0.59 V
-     - 0.69 V
-     - 0.78 V
-     - 179 ps
+     - 0.68 V
+     - 0.85 V
+     - 1.01 V
+     - 181 ps at 0.45 V
    * - ff_cold (1.98 V, -40 C)
-     - 0.87 V
-     - 0.98 V
-     - 1.08 V
-     - 113 ps
+     - 1.15 V
+     - 1.38 V
+     - 1.68 V
+     - 128 ps
    * - ff_hot (1.98 V, 85 C)
-     - 0.99 V
-     - 1.13 V
-     - 1.27 V
-     - 143 ps
+     - 1.20 V
+     - 1.49 V
+     - 1.85 V
+     - 141 ps
    * - ss_hot (1.62 V, 85 C)
      - not reached
-     - 0.43 V
-     - 0.50 V
-     - 220 ps at 0.38 V
+     - not reached
+     - 0.53 V
+     - 243 ps at 0.41 V
    * - ss_cold (1.62 V, -40 C)
      - not reached
      - not reached
      - not reached
-     - 322 ps at 0.34 V
+     - 267 ps at 0.37 V
 
-At ss_cold the shortest pulse is longer than 260 ps, so the band is not reached there, and at ss_hot it starts at 220 ps.
+At ss_cold the shortest full pulse is longer than 260 ps, so the band is not reached there, and at ss_hot it starts at 243 ps. At tt no full pulse of both polarities comes out below about 0.3 V.
 
 Electrical characteristics
 --------------------------
 
-Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corners. Rows marked *extracted* are transistor runs of the extracted core (C only) with the header and the shaper as schematics. Rows marked *model* come from the model below, whose parameters are taken from the extracted core's driver waveforms. The duration, amplitude, polarity and spectral peak rows of the nominal circuit come from the tune bench at every corner (``make band``), and the other rows from ``signoff run signoff/lorimp.toml``, both on the circuit that this datasheet describes.
+Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corners. Rows marked *extracted* are transistor runs of the extracted core (C only) with the header and the shaper as schematics. Rows marked *model* come from the model below, whose parameters are taken from the extracted core's driver waveforms. Every figure comes from one clean-clone run of ``signoff run signoff/lorimp.toml`` on the circuit that this datasheet describes. The mismatch samples and the model ran at the band settings recorded before the last change of the circuit, a few picoseconds short of 210, 235 and 260 ps, and in that run the model did not finish at ss_cold and ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -145,90 +145,90 @@ Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corn
      - Source
    * - Shortest duration that VCTRL reaches
      - at most 210 ps
-     - 179 ps
-     - 322 ps (ss_cold), missed
+     - 181 ps
+     - 267 ps (ss_cold), missed
      - extracted
    * - Longest duration that VCTRL reaches
      - at least 260 ps
-     - 484 ps
-     - 357 ps (ff_hot)
+     - 345 ps
+     - 261 ps (ff_hot)
      - extracted
    * - Peak-to-peak into 50 ohm over the band
      - at least 100 mV
-     - 276 mV
-     - 154 mV (ss_hot)
+     - 284 mV
+     - 158 mV (ss_hot)
      - extracted
    * - Peak-to-peak difference between polarities
      - at most 10%
-     - 4.8%
-     - 15.8% (ss_hot), missed
+     - 2.6%
+     - 27.7% (ss_hot), missed
      - extracted
    * - Same, ten mismatch samples
      - at most 10%
-     - 5.4%
-     - 16.2% (ss_hot), missed
+     - 14.1%, missed
+     - 30.9% (ss_hot), missed
      - extracted
    * - Energy per pulse at 10 MHz, VCTRL = VDD
      - at most 12 pJ
-     - 11.83 pJ
+     - 7.87 pJ
      - tt only
      - extracted
    * - First pulse after EN, duration error
      - at most 10%
-     - 0.88%
-     - 2.75% (ss_cold)
+     - 0.51%
+     - 2.97% (ss_cold)
      - extracted
    * - First pulse after EN, amplitude error
      - at most 10%
-     - 0.09%
-     - 0.23% (ss_cold)
+     - 0.04%
+     - 0.51% (ss_hot)
      - extracted
    * - Supply current with EN low, clock running
      - at most 1 uA
      -
-     - 0.023 uA (ff_hot only)
+     - 0.156 uA (ff_hot only)
      - extracted
    * - Spectral lines under the continuum in 1 MHz, PRBS-15 BPSK, with mismatch
      - at least 10 dB
-     - 8.1 dB
-     - -5.0 dB (ss_cold), missed
+     - 8.6 dB
+     - 8.4 dB (ff_hot), missed; ss not finished
      - model
    * - Model duration against transistors
      - at most 8%
-     - 0.70%
-     - 1.0% (ss_hot)
+     - 0.73%
+     - 0.73% (tt); ss not finished
      - model
    * - Edge jitter added by the core, estimate from .noise
      - below 2 ps rms
-     - 0.51 ps
-     - 0.80 ps (ss_hot)
+     - 0.40 ps
+     - 0.64 ps (ss_hot)
      - schematic stages
    * - Spectral peak of the 210 to 260 ps pulses
      - 3.1 to 5 GHz
      - 3.06 to 4.27 GHz
-     - 2.67 GHz (ss_cold), missed
+     - 2.83 GHz (ff_cold), missed
      - extracted
    * - Width difference between polarities, with mismatch
      - at most 1.5 ps
-     - 6.3 ps
-     - 42.8 ps (ss_cold), missed
+     - 9.2 ps
+     - 46.5 ps (ss_cold), missed
      - extracted
    * - Skew between polarities, with mismatch
      - at most 1.5 ps
-     - 4.8 ps
-     - 50.8 ps (ff_cold), missed
+     - 5.7 ps
+     - 33.1 ps (ff_cold), missed
      - extracted
 
-The line margin is set by the difference between the two polarities. At tt the skew and width difference stay within 5 and 6.3 ps over the ten mismatch samples, and the model puts the lines 8.1 dB under the continuum in the worst sample. A direct transform of the same transistor pulses gives 9.2 to 19.5 dB. The model reads about 3 dB lower, because it places each monocycle halfway between its outer 10% crossings (design notes). At ss the polarities differ more, and at ff the 10 dB row is met.
+The line margin is set by the difference between the two polarities. At tt the skew stays within 5.7 ps and the width difference within 9.2 ps over the ten mismatch samples, and the model puts the lines 8.6 dB under the continuum in the worst sample. At ss and ff the polarities differ more, because the stacked pfets of the P gate and the stacked nfets of the N gate shift against each other with the corner.
 
 Pulse and spectrum
 ------------------
 
-At tt and VCTRL = 0.45 V the extracted core gives the two monocycles below (``make pulse``).
+At tt and the 235 ps setting the extracted core gives the two monocycles below (``make pulse``).
 
 .. image:: monocycle.png
 
-The model predicts the spectrum of a PRBS-15 BPSK train at 10 MHz at full amplitude. The plot shows the continuum and the discrete 10 MHz lines in 1 MHz against the indoor UWB emission limits of FCC Part 15 Subpart F, section 15.517, for a 0 dBi antenna (``python3 -m lorimp.spectrum``). In the band the continuum peaks at -70 dBm in 1 MHz, about 29 dB under the -41.3 dBm limit, so you can raise the pulse rate or the gain of the antenna. From 1.38 to 1.61 GHz the continuum exceeds the -75.3 dBm limit by up to 1.1 dB, so you need at least 2 dB of roll-off there from the antenna or a filter. The lines of this nominal pulse at VCTRL = 0.69 V lie 11.3 dB under the continuum, and the mismatch samples bring them closer (see the table above).
+The model predicts the spectrum of a PRBS-15 BPSK train at 10 MHz at full amplitude. The plot shows the continuum and the discrete 10 MHz lines in 1 MHz against the indoor UWB emission limits of FCC Part 15 Subpart F, section 15.517, for a 0 dBi antenna (``python3 -m lorimp.spectrum``, tt, the extracted core at VCTRL = 0.77 V, the 235 ps setting of the record before its last renewal). In the band the continuum peaks at -70.6 dBm in 1 MHz at 3.99 GHz, about 29 dB under the -41.3 dBm limit, so you can raise the pulse rate or the gain of the antenna. From 1.52 to 1.60 GHz the continuum exceeds the -75.3 dBm limit by up to 0.4 dB, so you need at least 1 dB of roll-off there from the antenna or a filter. The lines of this nominal pulse lie 11.8 dB under the continuum, and the mismatch samples bring them closer (see the table above).
 
 .. image:: spectrum.png
 
@@ -246,45 +246,48 @@ Each DRV waveform is passed through the transfer function. Then a and A are fitt
 Energy in bursts
 ----------------
 
-The figure that matters for a duty-cycled radio is the energy per pulse when EN wakes the core just before each burst. The header must first charge the 47 pF of rail decoupling, about 164 pJ from empty rails, and each pulse then costs about 11 pJ at VCTRL = 0.69 V. The plot gives the energy per pulse against burst length for bursts from empty rails and after sleeps of 10 us, 1 ms and 1 s with EN low and the clock running (``python3 -m lorimp.burst``, tt, extracted core). Only the 32-pulse burst from empty rails is simulated whole (``benches/burst.sp``, 16.17 pJ a pulse). The other points are computed from that run's wake and settled energies, a simulated 10 us sleep that gives the rail decay, and the measured standby current, and they include the standby energy of the sleep.
+The figure that matters for a duty-cycled radio is the energy per pulse when EN wakes the core just before each burst. The decoupling sits on VDD ahead of the header, so a wake charges only the core's own capacitance and the header switches' gates, and the burst bench integrates the supply current over the whole EN cycle, from EN's rise through its fall. Each burst starts from empty rails with EN raised 20 ns before the first edge (``python3 -m lorimp.burst``, tt, extracted core, VCTRL = 0.77 V, every length simulated whole).
 
 .. image:: energy_burst.png
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 25 25 25 25
 
-   * - Case
-     - 1 pulse
-     - 8 pulses
-     - 32 pulses
-     - 1000 pulses
-   * - empty rails
-     - 176 pJ
-     - 31.7 pJ
-     - 16.2 pJ (simulated)
-     - 11.3 pJ
-   * - after 10 us
-     - 67 pJ
-     - 18.2 pJ
-     - 12.9 pJ
-     - 11.2 pJ
-   * - after 1 ms
-     - 139 pJ
+   * - Pulses in the burst
+     - Burst energy
+     - Energy per pulse
+     - Against settled
+   * - 1
+     - 19.5 pJ
+     - 19.50 pJ
+     - 2.60
+   * - 2
      - 27.0 pJ
-     - 15.1 pJ
-     - 11.2 pJ
-   * - after 1 s
-     - 300 pJ
-     - 47.2 pJ
-     - 20.1 pJ
-     - 11.4 pJ
+     - 13.51 pJ
+     - 1.80
+   * - 4
+     - 42.0 pJ
+     - 10.50 pJ
+     - 1.40
+   * - 8
+     - 72.0 pJ
+     - 9.00 pJ
+     - 1.20
+   * - 16
+     - 131.9 pJ
+     - 8.25 pJ
+     - 1.10
+   * - 32
+     - 251.8 pJ
+     - 7.87 pJ
+     - 1.05
 
-Past 1 ms the rails are computed from an exponential fitted to the end of the 10 us sleep. Leakage falls faster than the rail voltage, so these wake energies are probably a few percent high.
+A 32-pulse burst costs 1.05 times the settled 7.49 pJ a pulse, and the whole EN cycle adds about 12 pJ to a burst. Because the rails hold no charge through a sleep, the length of the sleep does not change these figures, apart from the standby current of 0.156 uA at ff_hot.
 
 Layout
 ------
 
-The drawn core is 120 by 65 um, in three rows, with the tunable and reference paths and the two drivers drawn alike. It is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (``signoff run signoff/tx_core.toml``). The header, its decoupling, the shaper and the inductor are not drawn.
+The drawn core is 130 by 65 um, in three rows, with the tunable and reference paths and the two drivers drawn alike. It is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (``signoff run signoff/tx_core.toml``). The header, its decoupling, the shaper and the inductor are not drawn.
 
 .. image:: core_layout.png

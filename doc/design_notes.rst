@@ -42,7 +42,7 @@ The second circuit's extracted core had X and Y edges of 145 and 191 ps at tt an
      - 1826 and 1835 mV
      - 1668 and 1675 mV
 
-``make edges CORNER=tt`` and ``make edges CORNER=ss_cold`` made them. The former's window at VCTRL = 0 now grows 1.55 times from tt to ss_cold, and the gate windows 1.47 and 1.49 times, against 2.5 before. Y, YP and XN still miss the 75 ps budget at tt and 100 ps at ss_cold, because each drives about 18 to 38 fF of wiring from a stage sized for the energy budget, and the drivers' tuned rising inputs pass 100 ps at ss_cold because the native switch conducts a little at VCTRL = 0. At VCTRL = 0 the gates give runts of 0.5 to 0.9 V, and the first full pulse of both polarities comes at 0.225 V at tt.
+``make edges CORNER=tt`` and ``make edges CORNER=ss_cold`` made them. The former's window at VCTRL = 0 now grows 1.55 times from tt to ss_cold, and the gate windows 1.47 and 1.49 times, against 2.5 before. Y, YP and XN still miss the 75 ps budget at tt and 100 ps at ss_cold, because each drives about 18 to 38 fF of wiring from a stage sized for the energy budget, and the drivers' tuned rising inputs pass 100 ps at ss_cold because the native switch conducts a little at VCTRL = 0. At VCTRL = 0 the gates give runts of 0.5 to 0.9 V, and the first full pulse of both polarities comes at 0.45 V of the tune bench's sweep at tt.
 
 The window at VCTRL = 0 came from the wiring
 --------------------------------------------
@@ -52,7 +52,7 @@ On the schematic a three-inverter delay stage gave a 72 ps window at the former 
 Replica gates and a large output gate took the energy
 -----------------------------------------------------
 
-The second circuit spent 11.83 pJ a pulse at VCTRL = VDD on the extracted core. Its replica gates were as large as the output gates and its series stacks were 60 um. The first tuned stage of each path is now a sixth of the second in every device, and it drives a replica of the output gate at a sixth. Both tuned stages then see the same relative load and input slope, so the tuned delay still cancels in the window, and the replica is the stage that restores the edge for the buffer. The output gates went from 90 and 28 um to 70 and 22 um, and the splitters from 3 and 9 um to 2 and 6 um, when the extracted core gave 9.9 pJ. The energy bench now gives 7.94 pJ on the extracted core at tt (``make energy``). With a separate source for each rail of the extracted core at tt and VCTRL = VDD, the core draws 3.03 pJ from VDDV, 2.51 pJ from VDDP and 2.41 pJ from VDDN per average pulse, and 6.71 pJ in all at VCTRL = 0 (a deck of the core on three supplies, not kept in the project). ``make sizes`` sums the same energy node by node from the device sizes and the extracted wiring and gives 7.45 pJ. The difference is crowbar current and the internal nodes of the stacks.
+The second circuit spent 11.83 pJ a pulse at VCTRL = VDD on the extracted core. Its replica gates were as large as the output gates and its series stacks were 60 um. The first tuned stage of each path is now a sixth of the second in every device, and it drives a replica of the output gate at a sixth. Both tuned stages then see the same relative load and input slope, so the tuned delay still cancels in the window, and the replica is the stage that restores the edge for the buffer. The output gates went from 90 and 28 um to 70 and 22 um, and the splitters from 3 and 9 um to 2 and 6 um, when the extracted core gave 9.9 pJ. The energy bench now gives 7.87 pJ on the extracted core at tt (clean-clone CI run). With a separate source for each rail of the extracted core at tt and VCTRL = VDD, the core draws 3.03 pJ from VDDV, 2.51 pJ from VDDP and 2.41 pJ from VDDN per average pulse, and 6.71 pJ in all at VCTRL = 0 (a deck of the core on three supplies, not kept in the project). ``make sizes`` sums the same energy node by node from the device sizes and the extracted wiring and gives 7.45 pJ. The difference is crowbar current and the internal nodes of the stacks.
 
 The short end is not reached at ss
 ----------------------------------
@@ -86,6 +86,11 @@ A strong Y pull-down let the N gate fire on the falling CLK edge
 ----------------------------------------------------------------
 
 With a 5 um pull-down on Y, Y fell only one stage after X rose on the falling CLK edge, and the N steering's 3 um pull-down on XN is slow there. On the output_driver bench (schematic, tt) YG of the N driver then rose up to 27.8 ps before XG fell at the lowest VCTRL settings, and the P driver's order was -0.8 ps, so both gates overlapped their inputs on the falling edge. A 1 um pull-down on Y delays its fall, which opens and closes no window, and the order is now at least 102 ps over the sweep on the same bench.
+
+The model bench ran past its time-out at ss
+-------------------------------------------
+
+The band record was written before the pull-down of Y went from 5 to 1 um, which narrowed every window by a few picoseconds. At ss_cold and ss_hot the recorded settings then lay just under the first full pulse, and the model bench stepped VCTRL up for most of its samples. In the clean-clone CI run it had not finished after its 20 minutes at either corner, so model_agreement and spectral_lines gave no value there. ``make band`` renewed the record, and the bench's time-out is now 45 minutes.
 
 A wake from empty rails fired a lobe
 ------------------------------------

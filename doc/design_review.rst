@@ -80,7 +80,7 @@ The plan was reviewed before design work started, against the specification alon
    * - S4
      - The impulse travels as a pulse through the buffer, the pass-gate multiplexer and the driver. On the tune bench at tt (schematic) a pulse under about 140 ps at P died on the way, and the corner factors put the limit near twice that at ss. With W at 28 ps for VCTRL = 0, VCTRL below 1.35 V gave no output at all at tt.
      - high
-     - Fixed by the second plan: only full edges travel. The shortest pulse is now set by the window that the output gate needs for a full pulse, 170 ps at tt and 247 and 265 ps at ss_hot and ss_cold on the third circuit's extracted core, so duration_short and band_reach are still missed at ss, and the lowest VCTRL settings give no full pulse (case C2, design notes).
+     - Fixed by the second plan: only full edges travel. The shortest pulse is now set by the window that the output gate needs for a full pulse, 181 ps at tt and 243 and 267 ps at ss_hot and ss_cold on the third circuit's extracted core, so duration_short and band_reach are still missed at ss, and the lowest VCTRL settings give no full pulse (case C2, design notes).
      - Tune bench (``settings_without_pulse``, ``band_miss_ps``), rows duration_short and band_reach.
    * - V1
      - A native-switched capacitor delays a rising crossing of the next stage's threshold by a different amount than a falling one. With tuned stages only at the output gate inputs, the P window would grow by what the N window loses, tens of picoseconds near VCTRL = 0.9 V, and the falling-edge order could be lost.
@@ -115,7 +115,7 @@ The plan was reviewed before design work started, against the specification alon
    * - C2
      - At low VCTRL the output gates gave runts whose polarity the gates' input feedthrough decided, so no full pulse came out below about 0.23 V at tt and 0.3 to 0.4 V at ss, and the band sat at 0.59 to 0.78 V at tt with 26 ps per 100 mV.
      - high
-     - A full pulse of both polarities now comes out from VCTRL = 0.225 V at tt and from 0 at ff, and the band moved to 0.59 to 0.93 V at tt, 14 to 16 ps per 100 mV (tune bench, extracted core). A full pulse at every VCTRL and every corner is not reached within the energy budget, and the settings without a pulse stand in ``signoff/pending``.
+     - A full pulse of both polarities now comes out from about 0.45 V at tt (0 and 0.225 V give none) and from 0 or 0.25 V at ff, and the band moved to 0.68 to 1.01 V at tt, 15 to 16 ps per 100 mV (tune bench, extracted core). A full pulse at every VCTRL and every corner is not reached within the energy budget, and the settings without a pulse stand in ``signoff/pending``.
      - Tune bench (settings without a full pulse, at every corner).
    * - C3
      - The second circuit spent 11.83 pJ a pulse at VCTRL = VDD, mostly in replica gates as large as the output gates and in 60 um series stacks.
