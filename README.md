@@ -28,42 +28,47 @@ The drawn core (receiver, delay cells, impulse former, modulator and both driver
 
 ## Results
 
-The table gives the typical corner (tt, 1.80 V, 27 C) and the worst of the five corners of the limits file. Transistor rows run on the extracted core (C only, from the drawn layout) with the header and the shaper as schematics, and the model rows on the model of the next section. The nominal tune rows come from the tune bench at every corner (`make band`), and the other rows from `signoff run signoff/lorimp.toml`. The mismatch rows run ten fixed-seed samples a corner at the VCTRL settings that the nominal circuit gave for 210, 235 and 260 ps. `doc/datasheet.rst` has the same table with the conditions of each row.
+The table gives the typical corner (tt, 1.80 V, 27 C) and the worst of the five corners of the limits file. Transistor rows run on the extracted core (C only, from the drawn layout) with the header and the shaper as schematics, and the model rows on the model of the next section. Every figure comes from one clean-clone run of `.ci/run` (`signoff run signoff/lorimp.toml`) on the circuit described here, except the window difference of the core alone, which comes from `signoff run signoff/tx_core.toml` on the same layout. The mismatch rows run ten fixed-seed samples a corner at the VCTRL settings of `lorimp/band_settings.toml`, and the model runs at the same settings. That run used the record made before the last change of the circuit (the pull-down of Y), which lands a few picoseconds short of 210, 235 and 260 ps, and `make band` has renewed it since. `doc/datasheet.rst` has the same table with the conditions of each row.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Bit errors in the BPSK pattern, DATA changed in both clock halves, EN falling with the clock running | 0 | 0 | 0 at every corner | met |
-| Shortest duration that VCTRL reaches | at most 210 ps | 179 ps | 322 ps (ss_cold) | pending at ss_cold and ss_hot |
-| Longest duration that VCTRL reaches | at least 260 ps | 484 ps | 357 ps (ff_hot) | met |
-| Peak-to-peak over the band | at least 100 mV | 276 mV | 154 mV (ss_hot) | met |
-| Polarity match over the band | at most 10% | 4.8% | 15.8% (ss_hot) | pending at ss |
-| Polarity match with mismatch | at most 10% | 4.4 to 5.4% | 16.2% (ss_hot) | pending at ss |
-| Energy per pulse at 10 MHz, VCTRL = VDD | at most 12 pJ | 11.83 pJ | tt only | met |
-| First pulse after EN, duration error | at most 10% | 0.88% | 2.75% (ss_cold) | met |
-| First pulse after EN, amplitude error | at most 10% | 0.09% | 0.23% (ss_cold) | met |
-| Standby current with the clock running | at most 1 uA | | 0.023 uA (ff_hot only) | met |
-| Spectral lines under the continuum, PRBS-15 BPSK, with mismatch (model) | at least 10 dB | 8.1 dB | -5.0 dB (ss_cold) | pending, met at ff |
-| Model duration against transistors | at most 8% | 0.70% | 1.0% (ss_hot) | met |
-| Model polarity imbalance at typical (project row) | at most 10% | 5.5% | tt only | met |
-| Lowest spectral peak of the band pulses | at least 3.1 GHz | 3.06 GHz | 2.67 GHz (ss_cold) | pending |
+| Bit errors in the BPSK pattern: a wake from empty rails, DATA changed in both clock halves, 1 us of clock after EN falls | 0 | 0 | 0 at every corner | met |
+| Shortest duration that VCTRL reaches | at most 210 ps | 181 ps | 267 ps (ss_cold) | pending at ss_cold and ss_hot |
+| Longest duration that VCTRL reaches | at least 260 ps | 345 ps | 261 ps (ff_hot) | met |
+| Peak-to-peak over the band | at least 100 mV | 284 mV | 158 mV (ss_hot) | met |
+| Polarity match over the band | at most 10% | 2.6% | 27.7% (ss_hot) | pending at ss |
+| Polarity match with mismatch | at most 10% | 4.5 to 14.1% | 30.9% (ss_hot) | pending |
+| Energy per pulse at 10 MHz, VCTRL = VDD | at most 12 pJ | 7.87 pJ | tt only | met |
+| Energy per pulse against the 8 pJ design budget (project row) | at most 8 pJ | 7.87 pJ | tt only | met |
+| First pulse after EN, duration error | at most 10% | 0.51% | 2.97% (ss_cold) | met |
+| First pulse after EN, amplitude error | at most 10% | 0.04% | 0.51% (ss_hot) | met |
+| Standby current with the clock running | at most 1 uA | | 0.156 uA (ff_hot only) | met |
+| Spectral lines under the continuum, PRBS-15 BPSK, with mismatch (model) | at least 10 dB | 8.6 dB | 8.4 dB (ff_hot); ss not finished | pending |
+| Model duration against transistors | at most 8% | 0.73% | 0.73% (tt); ss not finished | met at tt and ff |
+| Model polarity imbalance at typical (project row) | at most 10% | 7.4% | tt only | met |
+| Lowest spectral peak of the band pulses | at least 3.1 GHz | 3.06 GHz | 2.83 GHz (ff_cold) | pending |
 | Highest spectral peak of the band pulses | at most 5 GHz | 4.27 GHz | 4.27 GHz (tt) | met |
-| Miss of the VCTRL search for 210, 235 and 260 ps | at most 2 ps | 0.3 ps | 95 ps (ss_cold) | pending at ss |
-| Width difference between the polarities | at most 1.5 ps | 1.7 ps | 34 ps (ss_cold) | pending |
-| Skew between the polarities | at most 1.5 ps | 2.2 ps | 42.6 ps (ff_cold) | pending |
-| Width difference and skew with mismatch | at most 1.5 ps | 0.7 to 6.3 ps and 0.7 to 4.8 ps | 42.8 ps (ss_cold) and 50.8 ps (ff_cold) | pending |
-| Edge jitter, estimate from .noise of each stage alone (stretch) | below 2 ps | 0.51 ps | 0.80 ps (ss_hot) | met, on the schematic |
-| Spectral lines, stretch (model) | at least 20 dB | 8.1 dB | -5.0 dB (ss_cold) | missed, gates nothing |
-| Window difference of DRVP and DRVN, core alone (`signoff/tx_core.toml`) | at most 1.5 ps | 1.8 ps | 36.6 ps (ss_cold) | pending |
+| Miss of the VCTRL search for 210, 235 and 260 ps | at most 2 ps | 0.38 ps | 43.1 ps (ss_cold) | pending at ss |
+| Width difference between the polarities | at most 1.5 ps | 0.71 ps | 30.1 ps (ss_cold) | pending |
+| Skew between the polarities | at most 1.5 ps | 3.4 ps | 34.2 ps (ff_cold) | pending |
+| Width difference and skew with mismatch | at most 1.5 ps | 0.45 to 9.2 ps and 1.3 to 5.7 ps | 46.5 ps (ss_cold) and 33.1 ps (ff_cold) | pending |
+| Edge jitter, estimate from .noise of each stage alone (stretch) | below 2 ps | 0.40 ps | 0.64 ps (ss_hot) | met, on the schematic |
+| Spectral lines, stretch (model) | at least 20 dB | 8.6 dB | 8.4 dB (ff_hot) | missed, gates nothing |
+| Window difference of DRVP and DRVN, core alone (`signoff/tx_core.toml`) | at most 1.5 ps | 7.1 ps | 27.9 ps (ss_hot) | pending |
 
-The drawn core is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (`signoff run signoff/tx_core.toml`). The rows for spectral peak, band reach, width difference, skew and the model's imbalance at typical are the project's own. At tt a 235 ps monocycle of each polarity comes out as below (`make pulse`, the extracted core at VCTRL = 0.69 V: 234 and 235 ps, 280 and 294 mV, spectral peaks of 3.49 and 3.68 GHz).
+In that run the model bench did not finish within its 20 minutes at ss_cold and ss_hot, where the recorded settings lie at the edge of the runts and the model steps VCTRL up for most samples. Its time-out is now 45 minutes.
+
+The drawn core is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (`signoff run signoff/tx_core.toml`). The rows for spectral peak, band reach, width difference, skew, the energy budget and the model's imbalance at typical are the project's own.
+
+At tt a 235 ps monocycle of each polarity comes out as below (`make pulse`, the extracted core at VCTRL = 0.85 V: 234.5 and 234.8 ps, 293.9 and 299.8 mV, spectral peaks of 3.49 and 3.70 GHz).
 
 ![Monocycle at tt](doc/monocycle.png)
 
-The circuit meets every transistor row at tt and ff except the spectral peak of the 260 ps pulse (2.82 to 3.06 GHz), and the width and skew rows. At ss_cold the shortest pulse is 322 ps, so the band is not reached and the band figures come from the nearest pulse, and at ss_hot the band starts at 220 ps. The model puts the spectral lines 8.1 dB under the continuum at tt in the worst mismatch sample and meets the 10 dB row at ff. Each row that is not met at every corner stands in `signoff/pending` with its best figure, and `doc/design_notes.rst` gives the cause and the attempts made.
+The circuit meets every transistor row at tt except the spectral peak of the 260 ps pulse (3.06 GHz), the skew row and the polarity match of the mismatch samples (up to 14.1%), and at ff it also misses the width row. At ss the shortest full pulse is 243 to 267 ps, so the band is not reached there and the band figures come from the nearest pulse. The model puts the spectral lines 8.4 to 8.6 dB under the continuum at tt and ff_hot and 13.4 dB at ff_cold. Each row that is not met at every corner stands in `signoff/pending` with its best figure, and `doc/design_notes.rst` gives the cause and the attempts made.
 
 ## Model
 
-`lorimp/model.py` describes each polarity as the monocycle y(t) = -2a²A(t - t0)exp(-a²(t - t0)²), whose duration is 3.91/a. The model bench (`python3 -m lorimp.benches.model`) takes each driver's DRV waveform from a transient of the extracted core, at the three band settings and in ten fixed-seed mismatch samples at the middle one, passes it through the shaper's transfer function from an AC run of the shaper, and fits a, A and t0 to the duration, peak-to-peak and outer 10% crossings of the result. It adds the jitter estimate, sums a PRBS-15 BPSK train at 10 MHz exactly at every 10 MHz line from 3.1 to 5 GHz and at eight continuum frequencies beside each, and reports the worst line margin in 1 MHz. It also simulates the transistor pulse at the same VCTRL and reports the difference in duration. The burst bench (`make burst`) gives the energy per pulse of a 32-pulse burst from empty rails as information (16.2 pJ at tt), and `signoff run` leaves it out because no row uses it.
+`lorimp/model.py` describes each polarity as the monocycle y(t) = -2a²A(t - t0)exp(-a²(t - t0)²), whose duration is 3.91/a. The model bench (`python3 -m lorimp.benches.model`) takes each driver's DRV waveform from a transient of the extracted core, at the three band settings and in ten fixed-seed mismatch samples at the middle one, passes it through the shaper's transfer function from an AC run of the shaper, and fits a, A and t0 to the duration, peak-to-peak and outer 10% crossings of the result. It adds the jitter estimate, sums a PRBS-15 BPSK train at 10 MHz exactly at every 10 MHz line from 3.1 to 5 GHz and at eight continuum frequencies beside each, and reports the worst line margin in 1 MHz. It also simulates the transistor pulse at the same VCTRL and reports the difference in duration. The burst bench (`make burst`) integrates the supply current of a burst from empty rails over the whole EN cycle, and `signoff run` leaves it out because no row uses it. At tt a 32-pulse burst costs 7.87 pJ a pulse, 1.05 times the settled 7.49 pJ, and a single pulse 19.5 pJ (extracted core, `python3 -m lorimp.burst`).
 
 ## Set-up and use
 
@@ -76,7 +81,7 @@ make pulse     # installs the Python packages, draws and extracts the core, simu
 make test      # installs the Python packages, runs the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make tune CORNER=ss_cold` (likewise bpsk, energy, wake, standby, jitter, model and burst) runs one bench at one corner through `signoff sim`. `make band` renews the VCTRL settings of 210, 235 and 260 ps that the mismatch samples and the model use, and `make plots` remakes the plots of `doc/datasheet.rst` from the extracted core and the model (about 25 minutes). `make design CORNER=tt` runs the block design benches in `benches/design/` on the schematic, `make crossings` runs them at the crossings of the ranges and writes `doc/crossings.rst`, and `make tables` builds the device, gm/ID, inverter and capacitance tables that `lorimp/sizing.py` sizes from. `make layout` writes the core's GDS into `build/layout/`, and `make layout-png` redraws `doc/core_layout.png`.
+`make tune CORNER=ss_cold` (likewise bpsk, energy, wake, standby, jitter, model, burst and edges) runs one bench at one corner through `signoff sim`. `make edges` prints the 10-90% edges and half-swing times of the pulse path, both windows and the DRV swings at VCTRL = 0 and VDD, and `python3 -m lorimp.burst --extracted build/extracted/tx_core.spice` gives the energy per pulse against burst length. `make band` renews the VCTRL settings of 210, 235 and 260 ps that the mismatch samples and the model use, and `make plots` remakes the plots of `doc/datasheet.rst` from the extracted core and the model (about 25 minutes). `make design CORNER=tt` runs the block design benches in `benches/design/` on the schematic, `make crossings` runs them at the crossings of the ranges and writes `doc/crossings.rst`, and `make tables` builds the device, gm/ID, inverter and capacitance tables that `lorimp/sizing.py` sizes from. `make layout` writes the core's GDS into `build/layout/`, and `make layout-png` redraws `doc/core_layout.png`.
 
 ## Ports
 
