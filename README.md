@@ -56,7 +56,7 @@ The table gives the typical corner (tt, 1.80 V, 27 C) and the worst of the five 
 | Spectral lines, stretch (model) | at least 20 dB | 8.6 dB | 8.4 dB (ff_hot) | missed, gates nothing |
 | Window difference of DRVP and DRVN, core alone (`signoff/tx_core.toml`) | at most 1.5 ps | 7.1 ps | 27.9 ps (ss_hot) | pending |
 
-In that run the model bench did not finish within its 20 minutes at ss_cold and ss_hot, where the recorded settings lie at the edge of the runts and the model steps VCTRL up for most samples. Its time-out is now 45 minutes.
+In that run the model bench did not finish within its 20 minutes at ss_cold and ss_hot, where the recorded settings lie at the edge of the runts and the model steps VCTRL up for most samples. Its time-out is now 60 minutes.
 
 The drawn core is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (`signoff run signoff/tx_core.toml`). The rows for spectral peak, band reach, width difference, skew, the energy budget and the model's imbalance at typical are the project's own.
 
