@@ -90,7 +90,7 @@ With a 5 um pull-down on Y, Y fell only one stage after X rose on the falling CL
 The model bench ran past its time-out at ss
 -------------------------------------------
 
-The band record was written before the pull-down of Y went from 5 to 1 um, which narrowed every window by a few picoseconds. At ss_cold and ss_hot the recorded settings then lay just under the first full pulse, and the model bench stepped VCTRL up for most of its samples. In the clean-clone CI run it had not finished after its 20 minutes at either corner, so model_agreement and spectral_lines gave no value there. ``make band`` renewed the record, and the bench's time-out is now 45 minutes.
+The band record was written before the pull-down of Y went from 5 to 1 um, which narrowed every window by a few picoseconds. At ss_cold and ss_hot the recorded settings then lay just under the first full pulse, and the model bench stepped VCTRL up for most of its samples. In the clean-clone CI run it had not finished after its 20 minutes at either corner, so model_agreement and spectral_lines gave no value there. ``make band`` renewed the record, but at ss the search itself settles on the first full pulse, so the model's own transient still misses it at some settings and steps up (run on its own at ss_cold and ss_hot after the renewal). The bench's time-out is now 60 minutes.
 
 A wake from empty rails fired a lobe
 ------------------------------------
