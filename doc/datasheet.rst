@@ -132,7 +132,7 @@ At ss_cold the shortest full pulse is longer than 260 ps, so the band is not rea
 Electrical characteristics
 --------------------------
 
-Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corners. Rows marked *extracted* are transistor runs of the extracted core (C only) with the header and the shaper as schematics. Rows marked *model* come from the model below, whose parameters are taken from the extracted core's driver waveforms. Every figure comes from one clean-clone run of ``signoff run signoff/lorimp.toml`` on the circuit that this datasheet describes. The mismatch samples and the model ran at the band settings recorded before the last change of the circuit, a few picoseconds short of 210, 235 and 260 ps, and in that run the model did not finish at ss_cold and ss_hot.
+Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corners. Rows marked *extracted* are transistor runs of the extracted core (C only) with the header and the shaper as schematics. Rows marked *model* come from the model below, whose parameters are taken from the extracted core's driver waveforms. Every figure comes from one clean-clone run of ``signoff run signoff/lorimp.toml`` on the circuit that this datasheet describes. The mismatch samples and the model ran at the band settings recorded before the last change of the circuit, a few picoseconds short of 210, 235 and 260 ps, and in that run the model did not finish at ss_cold and ss_hot, so its ss figures come from a separate run of the model bench with the renewed record.
 
 .. list-table::
    :header-rows: 1
@@ -191,12 +191,12 @@ Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corn
    * - Spectral lines under the continuum in 1 MHz, PRBS-15 BPSK, with mismatch
      - at least 10 dB
      - 8.6 dB
-     - 8.4 dB (ff_hot), missed; ss not finished
+     - 2.7 dB (ss_hot, separate run), missed
      - model
    * - Model duration against transistors
      - at most 8%
      - 0.73%
-     - 0.73% (tt); ss not finished
+     - 0.94% (ss_hot, separate run)
      - model
    * - Edge jitter added by the core, estimate from .noise
      - below 2 ps rms

@@ -43,8 +43,8 @@ The table gives the typical corner (tt, 1.80 V, 27 C) and the worst of the five 
 | First pulse after EN, duration error | at most 10% | 0.51% | 2.97% (ss_cold) | met |
 | First pulse after EN, amplitude error | at most 10% | 0.04% | 0.51% (ss_hot) | met |
 | Standby current with the clock running | at most 1 uA | | 0.156 uA (ff_hot only) | met |
-| Spectral lines under the continuum, PRBS-15 BPSK, with mismatch (model) | at least 10 dB | 8.6 dB | 8.4 dB (ff_hot); ss not finished | pending |
-| Model duration against transistors | at most 8% | 0.73% | 0.73% (tt); ss not finished | met at tt and ff |
+| Spectral lines under the continuum, PRBS-15 BPSK, with mismatch (model) | at least 10 dB | 8.6 dB | 2.7 dB (ss_hot, separate run) | pending |
+| Model duration against transistors | at most 8% | 0.73% | 0.94% (ss_hot, separate run) | met |
 | Model polarity imbalance at typical (project row) | at most 10% | 7.4% | tt only | met |
 | Lowest spectral peak of the band pulses | at least 3.1 GHz | 3.06 GHz | 2.83 GHz (ff_cold) | pending |
 | Highest spectral peak of the band pulses | at most 5 GHz | 4.27 GHz | 4.27 GHz (tt) | met |
@@ -53,10 +53,10 @@ The table gives the typical corner (tt, 1.80 V, 27 C) and the worst of the five 
 | Skew between the polarities | at most 1.5 ps | 3.4 ps | 34.2 ps (ff_cold) | pending |
 | Width difference and skew with mismatch | at most 1.5 ps | 0.45 to 9.2 ps and 1.3 to 5.7 ps | 46.5 ps (ss_cold) and 33.1 ps (ff_cold) | pending |
 | Edge jitter, estimate from .noise of each stage alone (stretch) | below 2 ps | 0.40 ps | 0.64 ps (ss_hot) | met, on the schematic |
-| Spectral lines, stretch (model) | at least 20 dB | 8.6 dB | 8.4 dB (ff_hot) | missed, gates nothing |
+| Spectral lines, stretch (model) | at least 20 dB | 8.6 dB | 2.7 dB (ss_hot, separate run) | missed, gates nothing |
 | Window difference of DRVP and DRVN, core alone (`signoff/tx_core.toml`) | at most 1.5 ps | 7.1 ps | 27.9 ps (ss_hot) | pending |
 
-In that run the model bench did not finish within its 20 minutes at ss_cold and ss_hot, where the recorded settings lie at the edge of the runts and the model steps VCTRL up for most samples. Its time-out is now 60 minutes.
+In that run the model bench did not finish within its 20 minutes at ss_cold and ss_hot, where the recorded settings lie at the edge of the runts and the model steps VCTRL up for most samples. Its time-out is now 60 minutes, and the ss figures of the model rows come from `signoff sim signoff/lorimp.toml model --corner ss_cold,ss_hot` with the renewed record, which took 17 minutes.
 
 The drawn core is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (`signoff run signoff/tx_core.toml`). The rows for spectral peak, band reach, width difference, skew, the energy budget and the model's imbalance at typical are the project's own.
 
