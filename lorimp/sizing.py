@@ -332,7 +332,8 @@ def sizes():
 
     # energy per pulse, node by node
     for node, energy in energy_terms(vdd, density):
-        rows.append(("energy", node, f"{energy:.2f} pJ", "a pulse at VCTRL = VDD, estimate from the sizes"))
+        source = "from the extracted wiring" if node.startswith("wiring") else "estimate from the sizes"
+        rows.append(("energy", node, f"{energy:.2f} pJ", f"a pulse at VCTRL = VDD, {source}"))
 
     # delay cell switch: where a 1.8 V nfet starts to conduct
     table = read("gm_id")

@@ -8,7 +8,7 @@ XMPR1 R1 AR VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * fan-out 2
 XMNR2 R2 R1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPR2 R2 R1 VDDV VDDV sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 4 and 12 um hold X under 75 ps into the splitters and their wiring
+* 4 and 12 um give X a 75 ps edge into the splitters and their wiring (edge bench, tt)
 XMNR3 X R2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR3 X R2 VDDV VDDV sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
