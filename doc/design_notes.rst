@@ -52,7 +52,7 @@ On the schematic a three-inverter delay stage gave a 72 ps window at the former 
 Replica gates and a large output gate took the energy
 -----------------------------------------------------
 
-The second circuit spent 11.83 pJ a pulse at VCTRL = VDD on the extracted core. Its replica gates were as large as the output gates and its series stacks were 60 um. The first tuned stage of each path is now a sixth of the second in every device, and it drives a replica of the output gate at a sixth. Both tuned stages then see the same relative load and input slope, so the tuned delay still cancels in the window, and the replica is the stage that restores the edge for the buffer. The output gates went from 90 and 28 um to 70 and 22 um, and the splitters from 3 and 9 um to 2 and 6 um, when the extracted core gave 9.9 pJ. The energy bench now gives 7.87 pJ on the extracted core at tt (clean-clone CI run). With a separate source for each rail of the extracted core at tt and VCTRL = VDD, the core draws 3.03 pJ from VDDV, 2.51 pJ from VDDP and 2.41 pJ from VDDN per average pulse, and 6.71 pJ in all at VCTRL = 0 (a deck of the core on three supplies, not kept in the project). ``make sizes`` sums the same energy node by node from the device sizes and the extracted wiring and gives 7.45 pJ. The difference is crowbar current and the internal nodes of the stacks.
+The second circuit spent 11.83 pJ a pulse at VCTRL = VDD on the extracted core. Its replica gates were as large as the output gates and its series stacks were 60 um. The first tuned stage of each path is now a sixth of the second in every device, and it drives a replica of the output gate at a sixth. Both tuned stages then see the same relative load and input slope, so the tuned delay still cancels in the window, and the replica is the stage that restores the edge for the buffer. The output gates went from 90 and 28 um to 70 and 22 um, and the splitters from 3 and 9 um to 2 and 6 um, when the extracted core gave 9.9 pJ. The energy bench now gives 7.87 pJ on the extracted core at tt (clean-clone CI run). With a separate source for each rail of the extracted core at tt and VCTRL = VDD, the core draws 3.03 pJ from VDDV, 2.51 pJ from VDDP and 2.41 pJ from VDDN per average pulse, and 6.71 pJ in all at VCTRL = 0 (a deck of the core on three supplies, not kept in the project). ``make sizes`` sums the same energy node by node from the device sizes and the extracted wiring and gives 7.38 pJ. The difference is crowbar current and the internal nodes of the stacks.
 
 The short end is not reached at ss
 ----------------------------------
