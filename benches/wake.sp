@@ -73,13 +73,13 @@ set wr_singlescale
 * write 12 digits, because fewer repeat time values near the grid's breakpoints
 set numdgt=12
 set wr_vecnames
-save v(out) v(xtx.vddv) v(xtx.vddp) v(xtx.vddn)
+save v(vdd) v(out) v(xtx.vddv) v(xtx.vddp) v(xtx.vddn)
 run
 meas tran rail_v max v(xtx.vddv) from=0 to=30n
 meas tran rail_p max v(xtx.vddp) from=0 to=30n
 meas tran rail_n max v(xtx.vddn) from=0 to=30n
 let rails_start_mv = max(max(rail_v, rail_p), rail_n) * 1e3
 print rails_start_mv
-wrdata wake.txt v(out)
+wrdata wake.txt v(out) v(vdd) v(xtx.vddv) v(xtx.vddp) v(xtx.vddn)
 .endc
 .end

@@ -664,8 +664,8 @@ def shapes(cell):
 def driver(core, lib, name, ports, d):
     """The X path, the output gate, and the Y path mirrored, so XG and YG reach the gate alike.
 
-    Both paths share one device cell. The Y path is drawn once more with its own devices only
-    to name its pins and to check that it gives the same shapes. A replica may tie either gate
+    Each second tuned stage is sized for the gate input it drives, so the two paths may differ.
+    Where they give the same shapes they share one device cell. A replica may tie either gate
     of its series pair, so each path has its own wiring cell, with its tracks stretched to the
     union of both paths' spans. The select inverters sit right of the Y path.
     """
@@ -673,11 +673,11 @@ def driver(core, lib, name, ports, d):
     nor = rail_of(d["XMPGX"]) not in RAILS
     tie = "VSS" if nor else rail
     select = d[f"{'XMP' if nor else 'XMN'}BXS"].g
-    devices = gdstk.Cell(f"{name}_path")
-    drawn = {"X": tuned_path(devices, d, "X", tie), "Y": tuned_path(gdstk.Cell("scratch"), d, "Y", tie)}
-    if shapes(devices) != shapes(drawn["Y"][0].canvas.cell):
-        raise SystemExit(f"{name}: the X and Y paths differ, so they can't share one drawing")
-    width = drawn["X"][1]
+    devices = {"X": gdstk.Cell(f"{name}_path"), "Y": gdstk.Cell(f"{name}_path_y")}
+    drawn = {path: tuned_path(devices[path], d, path, tie) for path in devices}
+    if shapes(devices["X"]) == shapes(devices["Y"]):
+        devices["Y"] = devices["X"]
+    width = {path: drawn[path][1] for path in drawn}
 
     # local tracks, alike in both paths
     local = ("A", "B", "C", "T")
@@ -687,16 +687,16 @@ def driver(core, lib, name, ports, d):
     for path, (block, _) in drawn.items():
         wires[path] = block.canvas.cell = gdstk.Cell(f"{name}_{path.lower()}_wires")
         block.route(DRIVER_TRACK, local, reach)
-    lib.add(devices, *wires.values())
+    lib.add(*{cell.name: cell for cell in devices.values()}.values(), *wires.values())
 
     # output gate between the two paths
     x_x = core.align()
-    core.cursor = {False: x_x + width, True: x_x + width}
+    core.cursor = {False: x_x + width["X"], True: x_x + width["X"]}
     series, shunt = ("XMP", "XMN") if nor else ("XMN", "XMP")
     lower, upper = series_first(d[f"{series}GX"], d[f"{series}GY"])
     gates = {"XG": f"{x_in}_G", "YG": f"{y_in}_G"}
     (nor2 if nor else nand2)(core, lower, upper, d[f"{shunt}GX"], d[f"{shunt}GY"], lambda net: gates.get(net, net))
-    x_y = up(core.align() + 0.4) + width
+    x_y = up(core.align() + 0.4) + width["Y"]
 
     # place the paths, the Y path mirrored about its right edge
     for path, x, mirror in (("X", x_x, False), ("Y", x_y, True)):
@@ -708,7 +708,7 @@ def driver(core, lib, name, ports, d):
             core.tracks[f"{start}_{net}"] = (track, min(move(lo), move(hi)), max(move(lo), move(hi)))
         for net, pins in block.pins.items():
             core.pins.setdefault(names[net], []).extend((move(px), py, pmos) for px, py, pmos in pins)
-        for cell in (devices, wires[path]):
+        for cell in (devices[path], wires[path]):
             core.canvas.place(cell, x, mirror)
     core.cursor = {False: x_y + 0.9, True: x_y + 0.9}
 

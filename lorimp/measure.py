@@ -142,6 +142,34 @@ def zero_crossing(time, value, start, stop):
     return time[k] - value[k] * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
 
 
+def precursor(time, value, start, stop, floor=1e-3):
+    """Precursor of the pulse in the window and the sign of its first main lobe.
+
+    The first main lobe is the first to reach half the largest magnitude, and the precursor
+    is the largest excursion of the other sign ahead of that lobe's peak, in percent of the
+    largest magnitude. The samples must lie 5 ps apart or less from the start of the window
+    to the end of the pulse.
+    """
+    time, value = window(time, value, start, stop)
+    above, _ = _above_threshold(time, value, floor)
+    gap = np.max(np.diff(time[:min(above[-1] + 2, time.size)]))
+    if gap > RESOLUTION + 1e-15:
+        raise ResolutionError(f"the precursor is not resolved: samples {gap * 1e12:.1f} ps apart "
+                              f"ahead of the pulse's end, more than {RESOLUTION * 1e12:.0f} ps")
+    magnitude = np.abs(value)
+    first = np.flatnonzero(magnitude >= 0.5 * magnitude.max())[0]
+    sign = 1 if value[first] > 0 else -1
+
+    # find the lobe's peak, the lobe ending where the value changes sign
+    ended = np.flatnonzero(sign * value[first:] <= 0)
+    end = first + ended[0] if ended.size else value.size
+    top = first + int(np.argmax(sign * value[first:end]))
+
+    # take the largest opposite excursion up to that peak
+    excursion = max(0.0, float(np.max(-sign * value[:top + 1])))
+    return 100.0 * excursion / magnitude.max(), sign
+
+
 def spectral_peak(time, value, start, stop, low=0.5e9, high=10e9, step=10e6):
     """Frequency of the largest spectral magnitude of the pulse, in hertz."""
     time, value = window(time, value, start, stop)

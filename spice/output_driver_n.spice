@@ -27,10 +27,10 @@ XMPBXA XC XB VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.2625 as=3.262
 XMPBXS XC SELL VDDN VDDN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * X path, second tuned stage, as in the P driver
-XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMPX2 XG XC VDDN VDDN sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
-XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMCX2 SX2 VDDN SX2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XMNX2 XG XC VSS VSS sky130_fd_pr__nfet_01v8 w=4.35 l=0.15 ad=1.2615 as=1.2615 pd=9.28 ps=9.28
+XMPX2 XG XC VDDN VDDN sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCX2 SX2 VDDN SX2 VSS sky130_fd_pr__nfet_01v8 w=1.95 l=1.95 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
 
 * Y path, a copy of the X path
 XMNY1 YA YN VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
@@ -43,18 +43,18 @@ XMPRYA YB YA VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.378
 XMPRYB YB VDDN VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
 XMNBYS MBY SELL VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
 XMNBYA YC YB MBY VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XMPBYA YC YB VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMPBYA YC YB VDDN VDDN sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPBYS YC SELL VDDN VDDN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMPY2 YG YC VDDN VDDN sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
-XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMCY2 SY2 VDDN SY2 VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2.7 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XMNY2 YG YC VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMPY2 YG YC VDDN VDDN sky130_fd_pr__pfet_01v8 w=30.5 l=0.15 ad=8.845 as=8.845 pd=61.58 ps=61.58
+XMSY2 YG VCTRL SY2 VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCY2 SY2 VDDN SY2 VSS sky130_fd_pr__nfet_01v8 w=3.1 l=3.1 ad=0.899 as=0.899 pd=6.78 ps=6.78
 
 * output NAND, DRVN low while XG and YG are both high
 * The dual of the P driver's NOR: 22 um stacked nfets against its 70 um stacked
 * pfets, and 70 um pfets against its 22 um nfets.
-XMNGY MG YG VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMNGX DRVN XG MG VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMPGX DRVN XG VDDN VDDN sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XMPGY DRVN YG VDDN VDDN sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XMNGY MG YG VSS VSS sky130_fd_pr__nfet_01v8 w=28.5 l=0.15 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XMNGX DRVN XG MG VSS sky130_fd_pr__nfet_01v8 w=28.5 l=0.15 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XMPGX DRVN XG VDDN VDDN sky130_fd_pr__pfet_01v8 w=18.2 l=0.15 ad=5.278 as=5.278 pd=36.98 ps=36.98
+XMPGY DRVN YG VDDN VDDN sky130_fd_pr__pfet_01v8 w=91 l=0.15 ad=26.39 as=26.39 pd=182.58 ps=182.58
 .ends output_driver_n

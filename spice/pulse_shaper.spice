@@ -3,8 +3,8 @@
 
 * coupling caps, about 0.13 pF each and equal so both polarities see one load
 * 8 um square trades amplitude for the overlap of the two lobes at 260 ps
-XCP DRVP OUT sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCN DRVN OUT sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCP DRVP OUT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCN DRVN OUT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * shunt inductor
 * The inductor is not a kit device, so it is modelled as 33 nH with 82.9 ohm in series (Q = 10 at 4 GHz).

@@ -1,4 +1,4 @@
-"""Edge times, windows and driver swings of the pulse path."""
+"""Edge times, windows, driver edges and OUT at both CLK edges of the pulse path."""
 
 import argparse
 import os
@@ -11,6 +11,7 @@ from lorimp import measure
 
 SETTINGS = (("vctrl0", "edges_vctrl0.txt"), ("vddctrl", "edges_vddctrl.txt"))
 PULSES = {"p": 250e-9, "n": 350e-9}
+FALLS = {"p": 300e-9, "n": 400e-9}
 WINDOW = 3e-9
 LOW, MIDDLE, HIGH = 0.1, 0.5, 0.9
 
@@ -26,6 +27,18 @@ NODES = (
     ("yn", "v(xtx.xcore.yn)", "v(xtx.vddv)", "n"),
     ("xg_n", "v(xtx.xcore.xdrivern_xg)", "v(xtx.vddn)", "n"),
     ("yg_n", "v(xtx.xcore.xdrivern_yg)", "v(xtx.vddn)", "n"),
+)
+
+# driver, its vector and rail, whether its pulse rises first, sign of its first lobe at OUT
+DRIVERS = {
+    "p": ("drvp", "v(xtx.drvp)", "v(xtx.vddp)", True, 1),
+    "n": ("drvn", "v(xtx.drvn)", "v(xtx.vddn)", False, -1),
+}
+
+# DRV edges matched between the polarities
+MATCHES = (
+    ("drvp_rise_drvn_fall_match_pct", ("drvp", "rise"), ("drvn", "fall")),
+    ("drvp_fall_drvn_rise_match_pct", ("drvp", "fall"), ("drvn", "rise")),
 )
 
 # window name, pulse, opening and closing node
@@ -50,9 +63,8 @@ def _cross(time, progress, index, level):
     return time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before)
 
 
-def transition(time, value, start, stop, high, low=0.0):
-    """Direction, 10-90% time and half-swing time of the first full transition after start."""
-    time, value = measure.window(time, value, start, stop)
+def _progress(value, high, low):
+    """Direction of the first transition and the share of the swing made along it."""
     share = (value - low) / (high - low)
     if share[0] < LOW:
         rising = True
@@ -60,9 +72,11 @@ def transition(time, value, start, stop, high, low=0.0):
         rising = False
     else:
         raise NoTransition(f"rests at {share[0]:.0%} of the swing, between the 10 and 90% levels")
-    progress = share if rising else 1.0 - share
+    return rising, share if rising else 1.0 - share
 
-    # first departure, then arrival at the other rail before any return
+
+def _departure(progress):
+    """Samples of the first departure, arrival and half swing, refusing a runt."""
     departed = np.flatnonzero(progress >= LOW)
     if departed.size == 0:
         raise NoTransition("never leaves its rest level")
@@ -74,29 +88,70 @@ def transition(time, value, start, stop, high, low=0.0):
         raise NoTransition(f"a runt that reaches {reach:.0%} of the swing")
     arrive = leave + arrived[0]
     middle = leave + np.flatnonzero(progress[leave:] >= MIDDLE)[0]
+    return leave, arrive, middle
+
+
+def transition(time, value, start, stop, high, low=0.0):
+    """Direction, 10-90% time and half-swing time of the first full transition after start."""
+    time, value = measure.window(time, value, start, stop)
+    rising, progress = _progress(value, high, low)
+    leave, arrive, middle = _departure(progress)
     first = _cross(time, progress, leave, LOW)
     last = _cross(time, progress, arrive, HIGH)
     return rising, last - first, _cross(time, progress, middle, MIDDLE)
 
 
-def clock_crossing(time, clock, after, level):
-    """First rising crossing of level by the clock after a moment."""
-    index = np.flatnonzero((time[1:] > after) & (clock[:-1] <= level) & (clock[1:] > level))
+def pulse_edges(time, value, start, stop, high, low=0.0):
+    """Direction of the first full pulse after start and the 10-90% times of its two edges."""
+    time, value = measure.window(time, value, start, stop)
+    rising, progress = _progress(value, high, low)
+    leave, arrive, _ = _departure(progress)
+    leading = _cross(time, progress, arrive, HIGH) - _cross(time, progress, leave, LOW)
+
+    # end the return at the first sample back below 10%, start it at the last above 90%
+    returned = np.flatnonzero(progress[arrive:] < LOW)
+    if returned.size == 0:
+        least = np.min(progress[arrive:])
+        raise NoTransition(f"never returns to its rest level, coming back no nearer than "
+                           f"{least:.0%} of the swing")
+    back = arrive + returned[0]
+    top = arrive + np.flatnonzero(progress[arrive:back] >= HIGH)[-1]
+    trailing = _cross(time, progress, back, LOW) - _cross(time, progress, top + 1, HIGH)
+    return rising, leading, trailing
+
+
+def excursion(time, value, start, stop):
+    """Largest magnitude of a trace in the window, refusing samples more than 5 ps apart."""
+    time, value = measure.window(time, value, start, stop)
+    gap = np.max(np.diff(time))
+    if gap > measure.RESOLUTION + 1e-15:
+        raise measure.ResolutionError(f"samples {gap * 1e12:.1f} ps apart after the clock edge")
+    return float(np.max(np.abs(value)))
+
+
+def clock_crossing(time, clock, after, level, rising=True):
+    """First crossing of level by the clock after a moment, rising or falling."""
+    sign = 1 if rising else -1
+    above, below = sign * clock[1:] > sign * level, sign * clock[:-1] <= sign * level
+    index = np.flatnonzero((time[1:] > after) & below & above)
     if index.size == 0:
-        raise measure.TraceError(f"no rising clock edge after {after * 1e9:.1f} ns")
+        direction = "rising" if rising else "falling"
+        raise measure.TraceError(f"no {direction} clock edge after {after * 1e9:.1f} ns")
     k = index[0]
     return time[k] + (level - clock[k]) * (time[k + 1] - time[k]) / (clock[k + 1] - clock[k])
 
 
 def measure_setting(trace, setting):
-    """Figures of one VCTRL setting and the reports of nodes without a full transition."""
-    wanted = ["v(clk)", "v(xtx.drvp)", "v(xtx.drvn)", *(node[1] for node in NODES), *(node[2] for node in NODES)]
+    """Figures of one VCTRL setting and the reports of those not measured."""
+    wanted = ["v(clk)", "v(out)", "v(xtx.drvp)", "v(xtx.drvn)",
+              *(node[1] for node in NODES), *(node[2] for node in NODES)]
     missing = sorted({name for name in wanted if name not in trace})
     if missing:
         raise measure.TraceError(f"the trace lacks {', '.join(missing)}")
     time, clock = trace["time"], trace["v(clk)"]
     supply = float(np.max(clock))
-    figures, failures, crossings = {}, [], {}
+    out = trace["v(out)"]
+    figures, failures, crossings, drive = {}, [], {}, {}
 
     # edge and crossing of each node on its pulses
     for pulse, moment in PULSES.items():
@@ -124,6 +179,50 @@ def measure_setting(trace, setting):
         else:
             rest = float(np.interp(edge, time, trace["v(xtx.drvn)"]))
             figures["drvn_swing_mv"] = (rest - float(np.min(trace["v(xtx.drvn)"][inside]))) * 1e3
+
+        # measure both DRV edges of the pulse
+        driver, vector, rail, rises, sign = DRIVERS[pulse]
+        names = ("rise", "fall") if rises else ("fall", "rise")
+        high = float(np.interp(edge, time, trace[rail]))
+        try:
+            rising, leading, trailing = pulse_edges(time, trace[vector], edge, edge + WINDOW, high)
+            if rising != rises:
+                raise NoTransition(f"{names[1]}s first, away from its rest level")
+        except NoTransition as error:
+            failures.append(f"{setting}_{driver}: no full pulse, {error}")
+        else:
+            for direction, value in zip(names, (leading, trailing)):
+                figures[f"{driver}_{direction}_edge_ps"] = value * 1e12
+                drive[driver, direction] = value
+
+        # compare the precursor and OUT after the falling CLK edge with the peak
+        stop = moment + WINDOW
+        try:
+            share, lobe = measure.precursor(time, out, edge, stop)
+            peak = excursion(time, out, edge, stop)
+        except measure.TraceError as error:
+            failures.append(f"{setting}_precursor_{pulse}: not measured, {error}")
+            failures.append(f"{setting}_fall_excursion_{pulse}: not measured, no pulse to compare with")
+            continue
+        print(f"{setting} {pulse.upper()} pulse: {'positive' if lobe > 0 else 'negative'} first, "
+              f"peak {peak * 1e3:.1f} mV at OUT")
+        if lobe == sign:
+            figures[f"precursor_{pulse}_pct"] = share
+        else:
+            failures.append(f"{setting}_precursor_{pulse}: the pulse has the wrong polarity")
+        fall = clock_crossing(time, clock, FALLS[pulse] - 1e-9, supply / 2, rising=False)
+        try:
+            after = excursion(time, out, fall, FALLS[pulse] + WINDOW)
+            figures[f"fall_excursion_{pulse}_pct"] = 100.0 * after / peak
+        except measure.TraceError as error:
+            failures.append(f"{setting}_fall_excursion_{pulse}: not measured, {error}")
+
+    # match the opening and closing DRV edges between the polarities
+    for name, first, second in MATCHES:
+        if first in drive and second in drive:
+            figures[name] = measure.mismatch_pct(drive[first], drive[second])
+        else:
+            failures.append(f"{setting}_{name}: not measured, a DRV edge is missing")
 
     # windows between the two inputs of the former and of each output gate
     for name, pulse, opening, closing in WINDOWS:
