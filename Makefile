@@ -48,7 +48,7 @@ crossings:
 band: layout
 	$(PYTHON) -m lorimp.band
 
-# the full VCTRL search for every mismatch sample, outside CI
+# the VCTRL grid and interpolated band for every mismatch sample, outside CI
 tune-samples: layout
 	LORIMP_SEARCH_SAMPLES=1 signoff sim signoff/lorimp.toml tune --out build/tune_samples
 

@@ -222,40 +222,59 @@ def node_capacitance(devices, node, gate_density):
     return total
 
 
-# Nodes of tx_core that make one full swing a pulse with the P branch steered: the edge
-# pair and the modulator every pulse, the steered branch and the active driver's path.
-SWINGING = [
+# Nodes of tx_core that make one full swing every pulse: the edge pair and both
+# splitters of the modulator, then the steered branch and its driver's path.
+COMMON = [
     "Xreceiver.N1", "Xreceiver.N2", "CKT", "CKR", "AT", "AR",
     "Xformer.R1", "Xformer.R2", "X", "Xformer.T1", "Xformer.T2", "Xformer.BT", "Y",
-    "Xmodulator.XB", "Xmodulator.XD", "Xmodulator.YB", "Xmodulator.YD", "XP", "YP",
-    "Xdriverp.XA", "Xdriverp.XB", "Xdriverp.MBX", "Xdriverp.XC", "Xdriverp.XG",
-    "Xdriverp.YA", "Xdriverp.YB", "Xdriverp.MBY", "Xdriverp.YC", "Xdriverp.YG", "Xdriverp.MG", "DRVP",
+    "Xmodulator.XB", "Xmodulator.XD", "Xmodulator.YB", "Xmodulator.YD",
 ]
-TUNED = ["Xtunable.S", "Xdriverp.SX1", "Xdriverp.SX2", "Xdriverp.SY1", "Xdriverp.SY2"]
+PATH = ["XA", "XB", "MBX", "XC", "XG", "YA", "YB", "MBY", "YC", "YG", "MG"]
+BRANCHES = {
+    "P": ["XP", "YP", *(f"Xdriverp.{node}" for node in PATH), "DRVP"],
+    "N": ["XN", "YN", *(f"Xdrivern.{node}" for node in PATH), "DRVN"],
+}
+TUNED = {"common": ["Xtunable.S"],
+         "P": [f"Xdriverp.{node}" for node in ("SX1", "SX2", "SY1", "SY2")],
+         "N": [f"Xdrivern.{node}" for node in ("SX1", "SX2", "SY1", "SY2")]}
+
+
+def coupling_area():
+    """Area of the shaper's coupling cap in um2, from its subcircuit."""
+    text = (ROOT / "spice" / "pulse_shaper.spice").read_text()
+    match = re.search(r"^XCP\s.*\bw=([0-9.]+)\s+l=([0-9.]+)", text, re.MULTILINE)
+    if not match:
+        raise SystemExit("pulse_shaper.spice: no XCP with w and l")
+    return float(match.group(1)) * float(match.group(2))
 
 
 def energy_terms(vdd, density):
-    """(node, pJ) for every node that swings once a pulse, at VCTRL = VDD, and the total."""
+    """(node, pJ) for every node that swings at VCTRL = VDD, and the total of an average pulse.
+
+    Data alternates in the energy bench, so a branch's own nodes count at half weight.
+    """
     devices = flatten(subcircuits(), "tx_core")
     gate_density = density["nfet_01v8 in inversion"] * 1e-15
-    coupling = 8 * 8 * density["cap_mim_m3_1"] * 1e-15
-    terms = []
-    for node in SWINGING:
-        load = node_capacitance(devices, node, gate_density) + (coupling if node.startswith("DRV") else 0.0)
-        terms.append((node, load * vdd * vdd * 1e12))
-
-    # a tuned capacitor charges to VCTRL less the native switch's drop
-    for node in TUNED:
-        capacitor = next(size for _, terminals, _, size in devices if terminals[0] == node == terminals[2])
-        load = capacitor["w"] * capacitor["l"] * gate_density
-        terms.append((f"{node} (tuned)", load * (vdd - NATIVE_DROP) * vdd * 1e12))
-
-    # wiring of the same nodes, where the core has been extracted
+    coupling = coupling_area() * density["cap_mim_m3_1"] * 1e-15
     extracted = ROOT / "build" / "extracted" / "tx_core.spice"
-    if extracted.is_file():
-        wiring = extracted_wiring(extracted)
-        load = sum(wiring.get(node.lower().replace(".", "_"), 0.0) for node in SWINGING)
-        terms.append(("wiring (extracted)", load * vdd * vdd * 1e12))
+    wiring = extracted_wiring(extracted) if extracted.is_file() else None
+    terms = []
+    for group, nodes in (("common", COMMON), *BRANCHES.items()):
+        weight = 1.0 if group == "common" else 0.5
+        for node in nodes:
+            load = node_capacitance(devices, node, gate_density) + (coupling if node.startswith("DRV") else 0.0)
+            terms.append((node, weight * load * vdd * vdd * 1e12))
+
+        # a tuned capacitor charges to VCTRL less the native switch's drop
+        for node in TUNED[group]:
+            capacitor = next(size for _, terminals, _, size in devices if terminals[0] == node == terminals[2])
+            load = capacitor["w"] * capacitor["l"] * gate_density
+            terms.append((f"{node} (tuned)", weight * load * (vdd - NATIVE_DROP) * vdd * 1e12))
+
+        # wiring of the same nodes, where the core has been extracted
+        if wiring is not None:
+            load = sum(wiring.get(node.lower().replace(".", "_"), 0.0) for node in nodes)
+            terms.append((f"wiring, {group} (extracted)", weight * load * vdd * vdd * 1e12))
     terms.append(("total", sum(term[1] for term in terms)))
     return terms
 
@@ -289,7 +308,7 @@ def sizes():
 
     # output gate: the stacked pair carries the opening edge into the shaper cap
     density = {row["device"]: float(row["ff_per_um2"]) for row in read("capacitance")}
-    coupling = 8 * 8 * density["cap_mim_m3_1"] * 1e-15
+    coupling = coupling_area() * density["cap_mim_m3_1"] * 1e-15
     load = coupling + 0.09e-12 + 0.01e-12
     current = load * 0.8 * vdd / 50e-12
     idsat_n = value(typical, "idsat_ua_per_um", kind="nfet", l_um="0.15") * 1e-6

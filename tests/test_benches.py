@@ -1,12 +1,14 @@
 """Tests of the row bench decks."""
 
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 from lorimp import band, bench
 from lorimp.bench import SimulationError, grid_lines
+from lorimp.benches import model as model_bench
 from lorimp.benches import tune
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -102,3 +104,139 @@ def test_band_settings_refuse_a_short_or_garbled_log(tmp_path, lines):
 def test_band_settings_refuse_a_missing_log(tmp_path):
     with pytest.raises(SystemExit):
         band.settings(tmp_path, "tt")
+
+
+# band settings interpolated from the VCTRL grid
+def pulse(duration):
+    return {"duration": duration * 1e-12, "amplitude": 0.2, "zero": 100e-12, "peak": 3.5e9}
+
+
+def grid_point(vctrl, positive, negative=None):
+    """A grid point with durations in ps, or one without a full pulse where positive is None."""
+    if positive is None:
+        return {"vctrl": vctrl, "positive": None, "negative": None, "valid": False}
+    negative = positive if negative is None else negative
+    return {"vctrl": vctrl, "positive": pulse(positive), "negative": pulse(negative), "valid": True}
+
+
+def linear_grid(offset, slope, split=0.0, count=13):
+    """Points of mean duration offset + slope * VCTRL in ps, the polarities split apart."""
+    values = tune.grid(1.8, count)
+    return [grid_point(value, offset + slope * value + split, offset + slope * value - split)
+            for value in values]
+
+
+def test_grid_spans_zero_to_vdd():
+    print("checking the VCTRL grid at 1.8 V")
+    values = tune.grid(1.8)
+    assert len(values) == tune.GRID
+    assert values[0] == 0.0 and values[-1] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("split", [8.0, -8.0])
+@pytest.mark.parametrize("descending", [False, True])
+def test_band_settings_interpolate_the_mean_duration(split, descending):
+    print(f"interpolating a linear grid, polarities {split:+.0f} ps apart, descending {descending}")
+    # 172 + 50 * VCTRL ps puts 210, 235 and 260 ps a share of 0.07 into their intervals
+    points = linear_grid(172.0, 50.0, split)
+    if descending:
+        points.reverse()
+    assert tune.interpolate_band(points) == pytest.approx([0.76, 1.26, 1.76], abs=1e-4)
+
+
+def test_band_settings_follow_a_falling_curve():
+    print("interpolating a grid whose duration falls with VCTRL")
+    assert tune.interpolate_band(linear_grid(300.0, -50.0)) == pytest.approx([1.8, 1.3, 0.8], abs=1e-4)
+
+
+def test_band_settings_take_the_nearest_point_short_of_the_range():
+    print("interpolating a grid that never reaches 210 ps")
+    points = [grid_point(0.0, None), grid_point(0.15, None)] + linear_grid(230.0, 50.0)[2:]
+    settings = tune.interpolate_band(points)
+    assert settings == pytest.approx([0.3, 0.3, 0.6], abs=1e-4)
+
+    # the nearest point gives 245 ps, which shows as a 35 ps miss
+    band = [next(point for point in points if point["vctrl"] == pytest.approx(value)) for value in settings]
+    assert tune.band_figures(band)["band_miss_ps"] == pytest.approx(35.0, abs=1e-6)
+
+
+def test_band_settings_do_not_bridge_a_setting_without_pulse():
+    print("interpolating a grid with a hole")
+    points = [grid_point(0.3, 200.0), grid_point(0.45, None), grid_point(0.6, 230.0),
+              grid_point(0.75, 250.0), grid_point(0.9, 270.0)]
+    assert tune.interpolate_band(points) == pytest.approx([0.3, 0.6375, 0.825], abs=1e-4)
+
+
+def test_band_settings_refuse_a_grid_without_pulses():
+    print("interpolating a grid without a full pulse")
+    with pytest.raises(SimulationError):
+        tune.interpolate_band([grid_point(0.0, None), grid_point(0.9, None)])
+
+
+# mismatch samples at the recorded settings
+RECORD = "[tt]\nvctrl = [0.6828, 0.85, 1.0107]\n"
+
+
+def signoff_sample(monkeypatch, tmp_path, seed="3"):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.delenv("LORIMP_SEARCH_SAMPLES", raising=False)
+    monkeypatch.setattr(tune, "BAND", write_band(tmp_path / "band.toml", RECORD))
+    monkeypatch.setattr(sys, "argv", ["tune"])
+
+
+def fake_simulate(calls, durations):
+    """A stand-in for the transient that gives each setting the duration listed, None for no pulse."""
+    def simulate(setting, name, settings):
+        calls.append(list(settings))
+        return [grid_point(value, durations[value]) for value in settings]
+    return simulate
+
+
+def test_sample_runs_the_recorded_settings_once(tmp_path, monkeypatch, capsys):
+    print("running a sample at the recorded settings")
+    signoff_sample(monkeypatch, tmp_path)
+    calls = []
+    monkeypatch.setattr(tune, "simulate", fake_simulate(calls, {0.6828: 211.0, 0.85: 236.0, 1.0107: 259.0}))
+    assert tune.main() == 0
+    assert calls == [[0.6828, 0.85, 1.0107]]
+    assert "band_miss_ps = 1.0000" in capsys.readouterr().out
+
+
+def test_sample_fails_without_stepping_past_a_missing_pulse(tmp_path, monkeypatch, capsys):
+    print("running a sample that loses its 210 ps pulse")
+    signoff_sample(monkeypatch, tmp_path)
+    calls = []
+    monkeypatch.setattr(tune, "simulate", fake_simulate(calls, {0.6828: None, 0.85: 236.0, 1.0107: 259.0}))
+    assert tune.main() != 0
+    assert calls == [[0.6828, 0.85, 1.0107]]
+    out = capsys.readouterr().out
+    assert "no full pulse of both polarities at VCTRL 0.6828 V, the 210 ps setting" in out
+    assert " = " not in out
+
+
+# model runs without a full pulse
+def test_model_runs_every_job_before_it_fails(tmp_path, monkeypatch):
+    print("running the model bench with a sample that loses its pulse")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(tune, "BAND", write_band(tmp_path / "band.toml", RECORD))
+    monkeypatch.setattr(sys, "argv", ["model", "--folder", str(tmp_path / "run"), "--samples", "3"])
+    monkeypatch.setattr(model_bench, "shaper_response", lambda setting: {})
+    monkeypatch.setattr(model_bench.jitter, "estimate", lambda setting: 1e-12)
+    monkeypatch.setattr(model_bench, "report", lambda label, figures: None)
+    monkeypatch.setattr(model_bench, "evaluate",
+                        lambda trace, responses, jitter_rms: {"margin": 9.0, "error": 1.0, "imbalance": 2.0})
+    ran = []
+
+    def transient(setting, name, vctrl):
+        ran.append((setting.folder.name, vctrl))
+        return {"folder": setting.folder.name}
+
+    monkeypatch.setattr(model_bench, "transient", transient)
+    monkeypatch.setattr(model_bench, "full_pulses", lambda trace: trace["folder"] != "sample_2")
+    assert model_bench.main() != 0
+    assert sorted(ran) == sorted([("nominal_1", 0.6828), ("nominal_2", 0.85), ("nominal_3", 1.0107),
+                                  ("sample_1", 0.85), ("sample_2", 0.85), ("sample_3", 0.85)])

@@ -42,18 +42,21 @@ def full_pulses(trace):
                for sign, start in EDGES.items())
 
 
-def stepped(setting, name, vctrl):
-    """A run at the setting, stepped up where a sample loses its pulse there."""
-    # Where the band is not reached, the recorded setting gives the shortest full
-    # pulse of the nominal circuit, which a sample can lose. The tune bench's
-    # samples step up the same way.
-    for step in range(tune.STEPS + 1):
-        value = vctrl + step * tune.STEP
-        trace = transient(setting, f"{name}_{step}" if step else name, value)
-        if full_pulses(trace):
-            return trace, value
-        print(f"{setting.folder.name}: no full pulse at VCTRL {value:.4f} V", flush=True)
-    raise SimulationError(f"{setting.folder.name}: no full pulse of both polarities up to {value:.4f} V")
+def run_jobs(jobs):
+    """One transient for each job, WORKERS at a time, and whether each gives both pulses."""
+    # Every job runs to its end before a missing pulse is reported, so the work is the
+    # same whether or not a setting loses its pulse.
+    def one(job):
+        setting, name, vctrl, _ = job
+        trace = transient(setting, name, vctrl)
+        return trace, full_pulses(trace)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = list(pool.map(one, jobs))
+    for (_, _, vctrl, label), (_, full) in zip(jobs, runs):
+        if not full:
+            print(f"{label}: no full pulse of both polarities at VCTRL {vctrl:.4f} V", flush=True)
+    return runs
 
 
 def shaper_response(setting):
@@ -143,14 +146,19 @@ def main():
     jobs += [(Sample(setting, seed), "sample", settings[1], f"sample {seed}")
              for seed in range(1, args.samples + 1)]
     print(f"running {len(jobs)} transients, {WORKERS} at a time", flush=True)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        runs = list(pool.map(lambda job: stepped(*job[:3]), jobs))
+    runs = run_jobs(jobs)
 
     results = []
-    for job, (trace, value) in zip(jobs, runs):
-        figures = evaluate(trace, responses, jitter_rms)
-        report(f"{job[3]}, VCTRL {value:.4f} V", figures)
-        results.append(figures)
+    for job, (trace, full) in zip(jobs, runs):
+        if full:
+            figures = evaluate(trace, responses, jitter_rms)
+            report(f"{job[3]}, VCTRL {job[2]:.4f} V", figures)
+            results.append(figures)
+    missing = len(jobs) - len(results)
+    if missing:
+        print(f"model failed: {missing} of {len(jobs)} runs give no full pulse of both polarities",
+              file=sys.stderr)
+        return 1
     print(f"line_margin_db = {min(result['margin'] for result in results):.3f}")
     print(f"duration_error_pct = {max(result['error'] for result in results):.3f}")
     print(f"polarity_mismatch_pct = {max(result['imbalance'] for result in results):.3f}")

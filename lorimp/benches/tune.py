@@ -13,12 +13,9 @@ from lorimp.corners import ROOT
 
 WINDOW = 4e-9
 TARGETS = (210e-12, 235e-12, 260e-12)
-TOLERANCE = 1e-12
-ROUNDS = 6
+GRID = 13
 PRESENT = 50e-3
 BAND = ROOT / "lorimp" / "band_settings.toml"
-STEPS = 4
-STEP = 0.05
 
 
 def edge(index):
@@ -102,53 +99,57 @@ def mean_duration(point):
     return 0.5 * (point["positive"]["duration"] + point["negative"]["duration"])
 
 
-def guess(points, failed, target):
-    """VCTRL for a target duration, interpolated between the measured settings."""
+def grid(vdd, count=GRID):
+    """VCTRL settings evenly spaced from 0 to VDD."""
+    return [vdd * index / (count - 1) for index in range(count)]
+
+
+def interpolate_band(points, targets=TARGETS):
+    """VCTRL for each target duration, linear in the mean duration between neighbouring settings."""
     ordered = sorted(points, key=lambda point: point["vctrl"])
-    values = [point["vctrl"] for point in ordered]
-    durations = [mean_duration(point) for point in ordered]
-    for index in range(len(ordered) - 1):
-        low, high = durations[index], durations[index + 1]
-        if min(low, high) <= target <= max(low, high):
-            return measure.interpolate_at(durations[index:index + 2], values[index:index + 2], target)
+    valid = [point for point in ordered if point["valid"]]
+    if not valid:
+        raise SimulationError("no VCTRL setting gives a full pulse of both polarities")
+    settings = []
+    for target in targets:
+        value = None
 
-    # below the reached range, bisect towards the highest setting that gave no pulse
-    nearest = values[int(np.argmin(np.abs(np.array(durations) - target)))]
-    below = [value for value in failed if value < nearest]
-    if target < min(durations) and below and nearest - max(below) > 2e-3:
-        return 0.5 * (nearest + max(below))
-    return nearest
+        # Interpolate only between neighbours that both give full pulses, because a setting
+        # without one between them can hide a gap in the curve.
+        for low, high in zip(ordered, ordered[1:]):
+            if not (low["valid"] and high["valid"]):
+                continue
+            durations = [mean_duration(low), mean_duration(high)]
+            if min(durations) <= target <= max(durations):
+                value = measure.interpolate_at(durations, [low["vctrl"], high["vctrl"]], target)
+                break
+
+        # take the nearest setting outside the reached range
+        if value is None:
+            nearest = min(valid, key=lambda point: abs(mean_duration(point) - target))
+            value = nearest["vctrl"]
+            print(f"{target * 1e12:.0f} ps is not reached, nearest VCTRL {value:.4f} V gives "
+                  f"{mean_duration(nearest) * 1e12:.1f} ps", flush=True)
+        settings.append(round(value, 4))
+    return settings
 
 
-def search(setting, points, failed):
-    """Settle VCTRL on each target duration, a bounded number of rounds."""
-    found = {}
+def run_band(setting, name, settings):
+    """One transient at each distinct band setting, the results in the order of TARGETS."""
+    distinct = sorted(set(settings))
+    results = dict(zip(distinct, simulate(setting, name, distinct)))
+    return [results[value] for value in settings]
 
-    def consider(point):
-        for target in TARGETS:
-            best = found.get(target)
-            if best is None or abs(mean_duration(point) - target) < abs(mean_duration(best) - target):
-                found[target] = point
 
-    for point in points:
-        consider(point)
-    for round_number in range(ROUNDS):
-        open_targets = [target for target in TARGETS
-                        if abs(mean_duration(found[target]) - target) > TOLERANCE]
-        measured_values = {round(point["vctrl"], 6) for point in points}
-        settings = sorted({round(guess(points, failed, target), 6) for target in open_targets}
-                          - measured_values - {round(value, 6) for value in failed})
-        if not settings:
-            break
-        print(f"search round {round_number + 1}: VCTRL " +
-              ", ".join(f"{value:.4f}" for value in settings), flush=True)
-        for point in simulate(setting, f"search{round_number + 1}", settings):
-            if point["valid"]:
-                points.append(point)
-                consider(point)
-            else:
-                failed.append(point["vctrl"])
-    return [found[target] for target in TARGETS]
+def missing_pulses(band):
+    """Report every band setting without a full pulse of both polarities, and count them."""
+    missing = 0
+    for point, target in zip(band, TARGETS):
+        if not point["valid"]:
+            print(f"no full pulse of both polarities at VCTRL {point['vctrl']:.4f} V, "
+                  f"the {target * 1e12:.0f} ps setting", flush=True)
+            missing += 1
+    return missing
 
 
 def recorded_band(corner):
@@ -187,67 +188,48 @@ def band_figures(band):
 
 
 def sample_at_recorded_band(setting):
-    """A mismatch sample measured at the nominal circuit's band settings."""
-    # A search for every sample took CI past an hour on the extracted core, so a sample
-    # is measured where the nominal circuit gave the band (make band records it), and
-    # make tune-samples keeps the full search.
+    """Band figures of a mismatch sample at the nominal circuit's band settings, or None."""
+    # The grid and interpolation for every sample would take CI past its time, so a sample
+    # runs where the nominal circuit gave the band (make band records it). A setting that
+    # loses its pulse on a sample fails the run rather than being stepped past, to keep
+    # the work fixed. make tune-samples runs the grid for every sample.
     settings = recorded_band(setting.corner)
-    print(f"tune at {setting.corner}, sample {setting.seed}, at the recorded band settings", flush=True)
-    band = simulate(setting, "band", settings)
-
-    # Where the band is not reached, the record holds the shortest full pulse, which a
-    # sample can lose. Step VCTRL up a few times to the sample's own shortest full pulse.
-    moved = {}
-    for index, point in enumerate(band):
-        if settings[index] in moved:
-            band[index] = moved[settings[index]]
-            continue
-        for step in range(1, STEPS + 1):
-            if point["valid"]:
-                break
-            value = settings[index] + step * STEP
-            print(f"no full pulse at VCTRL {settings[index]:.4f} V, trying {value:.4f} V", flush=True)
-            point = simulate(setting, f"band{index + 1}_{step}", [value])[0]
-        if not point["valid"]:
-            raise SimulationError(f"no full pulse of both polarities up to {value:.4f} V")
-        band[index] = moved[settings[index]] = point
+    print(f"tune at {setting.corner}, sample {setting.seed}, at the recorded band settings "
+          + ", ".join(f"{value:.4f}" for value in settings) + " V", flush=True)
+    band = run_band(setting, "band", settings)
+    if missing_pulses(band):
+        return None
     return band_figures(band)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder")
-    parser.add_argument("--settings", type=int, default=9)
-    args = parser.parse_args()
-    setting = Setting(args.corner, args.folder)
-    if setting.sample and not os.environ.get("LORIMP_SEARCH_SAMPLES"):
-        for key, value in sample_at_recorded_band(setting).items():
-            print(f"{key} = {value:.4f}")
-        return 0
-    count = 5 if setting.sample else args.settings
-    sweep = [setting.vdd * index / (count - 1) for index in range(count)]
-    print(f"tune at {setting.corner}, {count} VCTRL settings", flush=True)
+def tune_grid(setting, count):
+    """Band figures from a VCTRL grid and one transient at the interpolated settings, or None."""
+    sweep = grid(setting.vdd, count)
+    print(f"tune at {setting.corner}, {count} VCTRL settings from 0 to {setting.vdd:.2f} V", flush=True)
     points = simulate(setting, "sweep", sweep)
-    failed = [point["vctrl"] for point in points if not point["valid"]]
-    invalid = len(failed)
-    points = [point for point in points if point["valid"]]
-    if len(points) < 2:
+    invalid = sum(1 for point in points if not point["valid"])
+    valid = [point for point in points if point["valid"]]
+    if len(valid) < 2:
         raise SimulationError("fewer than two VCTRL settings give a full pulse of both polarities")
-    for point in points:
+    for point in valid:
         print(f"VCTRL {point['vctrl']:.3f} V: duration {point['positive']['duration'] * 1e12:.1f} / "
               f"{point['negative']['duration'] * 1e12:.1f} ps, peak-to-peak "
               f"{point['positive']['amplitude'] * 1e3:.1f} / {point['negative']['amplitude'] * 1e3:.1f} mV",
               flush=True)
-    reached = list(points)
-    band = search(setting, reached, failed)
 
-    # range over every full pulse reached, worse polarity
+    # interpolate the band settings and run them
+    settings = interpolate_band(points)
+    print("interpolated band settings " + ", ".join(f"{value:.4f}" for value in settings) + " V", flush=True)
+    band = run_band(setting, "band", settings)
+    if missing_pulses(band):
+        return None
+
+    # take the range over every full pulse, worse polarity
+    reached = valid + band
     short = min(max(p["positive"]["duration"], p["negative"]["duration"]) for p in reached)
     long = max(min(p["positive"]["duration"], p["negative"]["duration"]) for p in reached)
-    steps = np.diff([mean_duration(point) for point in points])
+    steps = np.diff([mean_duration(point) for point in valid])
 
-    # band figures on the searched pulses
     figures = {
         "duration_short_ps": short * 1e12,
         "duration_long_ps": long * 1e12,
@@ -258,13 +240,30 @@ def main():
     drift = band_drift(setting.corner, band)
     if drift is not None:
         figures["band_drift_mv"] = drift
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    parser.add_argument("--settings", type=int, default=GRID, help="VCTRL settings in the grid")
+    args = parser.parse_args()
+    setting = Setting(args.corner, args.folder)
+    if setting.sample and not os.environ.get("LORIMP_SEARCH_SAMPLES"):
+        figures = sample_at_recorded_band(setting)
+    else:
+        figures = tune_grid(setting, args.settings)
+    if figures is None:
+        print("tune failed: a band setting gives no full pulse of both polarities", file=sys.stderr)
+        return 1
     for key, value in figures.items():
         print(f"{key} = {value:.4f}")
     return 0
 
 
 def band_drift(corner, band):
-    """How far the settings just found lie from the recorded ones, in mV, or None."""
+    """How far the interpolated settings lie from the recorded ones, in mV, or None."""
     # printed so that a stale record shows before the samples miss the band
     try:
         recorded = recorded_band(corner)
