@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, against the specification alone, and the faults found were fixed in the plan. A second reading of the plan added cases S1 to S3, and the first circuit added S4. S1 and S4 could not be fixed within the first plan, so the impulse is now formed in the output stage from two steered edges, and that second plan was reviewed again (cases V1 to V5). Probes of the second circuit's extracted core gave cases C1 to C7, and the revised plan (a fast pulse path, the decoupling ahead of the header, clamps on the drivers' own rails) was reviewed once more (cases D1 to D4). The table keeps each failing case, its severity, the fix and the bench or run that covers it. A cover that is not met stands in ``signoff/pending``.
+The plan was reviewed before design work started, against the specification alone, and the faults found were fixed in the plan. A second reading of the plan added cases S1 to S3, and the first circuit added S4. S1 and S4 could not be fixed within the first plan, so the impulse is now formed in the output stage from two steered edges, and that second plan was reviewed again (cases V1 to V5). Probes of the second circuit's extracted core gave cases C1 to C7, and the revised plan (a fast pulse path, the decoupling ahead of the header, clamps on the drivers' own rails) was reviewed once more (cases D1 to D4). Probes of the third circuit's extracted core at ss gave cases E1 to E7, and the second revision (output-gate devices sized by their jobs, binned native switches, benches of fixed work) was reviewed once more (cases F1 to F5). The table keeps each failing case, its severity, the fix and the bench or run that covers it. A cover that is not met stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,63 @@ The plan was reviewed before design work started, against the specification alon
      - medium
      - Each driver's buffers are NOR (P) and NAND (N) gates on the driver's own rail, held by a select that is low whenever EN is low or VDDV is down. A wake from empty rails then still fired a lobe of 36% of the settled peak, because the rails filled in under a nanosecond, so soft-start switches fill the rails first and the main switches follow once both driver rails are up.
      - bpsk bench (wake from empty rails, 1 us of clock after EN falls, any lobe over 10% of the settled peak), rows function_typical and function.
+   * - E1
+     - The output gates were symmetric. The NAND's rest-hold pfet was 70 um like its closing pfet and the NOR's rest-hold nfet 22 um like its closing nfet, so DRVN carried 140 um of pfet drain. At ss_hot the N pulse was a runt with an 18% precursor at VCTRL = 0, and at ss_cold it ran 35 to 55 ps longer than the P pulse at every VCTRL.
+     - high
+     - Every output-gate device is sized for its job, and each second tuned stage for the gate input it drives. The rest-hold devices are 14 um (NOR) and 24 um (NAND), each the smallest that holds the falling CLK edge near 5% of the peak at ss. Both polarities are full at VCTRL = 0 at ss_cold and ss_hot (design notes).
+     - Tune bench at ss_cold and ss_hot (rows duration_short, polarity_match), edge bench at the four outer corners.
+   * - E2
+     - The 8 pJ target was read as the limit on the output gate, while the probes showed that the balance between the polarities, not the gate's size, set the short end at ss.
+     - high
+     - The gates were balanced first and sized second. The result costs more than 8 pJ, and the charge found elsewhere in the core is recorded with both figures in the design notes.
+     - Rows energy and energy_budget, ``make sizes``, split by rail in the design notes.
+   * - E3
+     - The long end at ff_hot was 261.4 ps at VCTRL = VDD, with no margin.
+     - medium
+     - More tuned capacitance in the delay cell, which costs little energy.
+     - Row duration_long at ff_hot.
+   * - E4
+     - The native tuning switches were drawn at 3, 6 and 2.75 um, widths that the kit's standard ngspice library does not bin, so a user of that library could not simulate the IP.
+     - medium
+     - Every native switch is 1, 4 or 10 um at l = 0.5 um, one instance each.
+     - ``make kit-library``, one bench deck through the kit's standard library at tt (design notes).
+   * - E5
+     - CI took 94 minutes on 8 cores, mostly the model bench stepping VCTRL past runts at ss.
+     - medium
+     - Every bench does a fixed amount of work (F4).
+     - CI time in the design notes, with the longest benches named.
+   * - E6
+     - At the recorded 235 ps setting at ss_cold every P pulse carried a leading lobe at 10.0% of its peak, so its polarity and duration flipped from edge to edge.
+     - medium
+     - Follows E1. The precursor stays under 10% at every grid setting of the tune bench, and the opening pfet of the NOR is kept at 75 um because a wider one raised it.
+     - Tune bench at ss_cold, edge bench (precursor).
+   * - E7
+     - A 5% supply step moved the 235 ps setting by about 5 ps per 1% of VDD, and the datasheet gave no supply sensitivity.
+     - low
+     - The datasheet states the duration's supply sensitivity at tt.
+     - Datasheet, supply sensitivity run.
+   * - F1
+     - The plan did not say which stack device sits at the output. With the late input's device at DRV, the stack's middle node shares its charge with DRV on the falling CLK edge, and a cut rest-hold device lets that put a lobe of 11 to 25% of the peak on OUT.
+     - high
+     - The opening device sits at the output and the late input's device at the rail in both gates, and each rest-hold device is the smallest that keeps OUT near 5% of the peak on the falling CLK edge at every corner.
+     - bpsk bench (lobes on falling CLK edges), edge bench (OUT after the falling CLK edge).
+   * - F2
+     - The precursor bound held at tt only, and a mismatch sample that pushes a precursor past 10% moves its measured duration by about 25 ps.
+     - medium
+     - Precursor under 8% of the peak where it can be held, and recorded at every corner.
+     - Edge bench (precursor), tune bench with mismatch.
+   * - F3
+     - DRVN follows VDDN up through its clamped NAND at every wake, and a rail ramp faster than about 1 V/ns puts a lobe on OUT.
+     - medium
+     - The rails rise no faster than 1 V/ns at ff_cold.
+     - Wake bench (``rail_slew_v_per_ns``), bpsk bench (lobe before the first edge).
+   * - F4
+     - The CI rule changed only the sample search, while the model bench's step-up took most of the time.
+     - medium
+     - The nominal tune runs a fixed grid of 13 VCTRL settings and one transient at the three interpolated band settings. The samples and the model run at the recorded settings, and a setting without a full pulse fails the run. ``make tune-samples`` keeps the per-sample grid.
+     - CI time in the design notes, ``tests/test_benches.py``.
+   * - F5
+     - This ngspice bins an nf device by its total width, so fingers at a binned width still fail.
+     - low
+     - Separate instances or a single binned width (E4).
+     - ``make kit-library``.

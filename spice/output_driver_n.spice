@@ -36,13 +36,13 @@ XMSX2 XG VCTRL SX2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 XMCX2 SX2 VDDN SX2 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Y path
-* The replica's 2.6 um rail nfet holds back the YB fall and the 14 um buffer
+* The replica's 2.3 um rail nfet holds back the YB fall and the 14 um buffer
 * pull-up speeds the YC rise, which sets the N pulse against the P pulse.
 XMNY1 YA YN VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 XMPY1 YA YN VDDN VDDN sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 XMSY1 YA VCTRL SY1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCY1 SY1 VDDN SY1 VSS sky130_fd_pr__nfet_01v8 w=1.1 l=1.1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMNRYB MRY VDDN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMNRYB MRY VDDN VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
 XMNRYA YB YA MRY VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
 XMPRYA YB YA VDDN VDDN sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
 XMPRYB YB VDDN VDDN VDDN sky130_fd_pr__pfet_01v8 w=11.65 l=0.15 ad=3.3785 as=3.3785 pd=23.88 ps=23.88
