@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DESIGN := $(wildcard benches/design/*.sp)
 
-.PHONY: all deps pulse tables sizes test unit signoff design tune bpsk energy wake standby jitter model burst edges layout layout-png band tune-samples plots clean
+.PHONY: all deps pulse tables sizes test unit signoff design tune bpsk energy wake standby jitter model burst edges layout layout-png band tune-samples plots supply kit-library clean
 
 all: pulse
 
@@ -52,9 +52,18 @@ band: layout
 tune-samples: layout
 	LORIMP_SEARCH_SAMPLES=1 signoff sim signoff/lorimp.toml tune --out build/tune_samples
 
+# the whole transmitter at tt on the schematic, through the kit's own ngspice library
+kit-library:
+	$(PYTHON) -m lorimp.run_deck benches/energy.sp --corner tt --kit-library --folder build/runs/kit_library/energy
+
 # one row bench at one corner
 tune bpsk energy wake standby jitter model burst edges:
 	signoff sim signoff/lorimp.toml $@ --corner $(CORNER)
+
+# duration against supply at tt and the 235 ps setting, for the datasheet
+supply: deps layout
+	signoff extract signoff/lorimp.toml tx_core
+	$(PYTHON) -m lorimp.supply --corner tt --extracted build/extracted/tx_core.spice
 
 # datasheet plots from the extracted core and the model, outside CI
 plots: pulse

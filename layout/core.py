@@ -155,7 +155,7 @@ class Mos:
 
     def __init__(self, canvas, x, device, a_rail, b_rail=False):
         self.canvas, self.device, self.flip = canvas, device, device.pmos
-        self.count, self.wf = fingers(device.w)
+        self.count, self.wf = getattr(device, "split", None) or fingers(device.w)
         self.length = L = snap(device.l)
         self.x0 = x
         self.strips = [x + SD / 2 + i * (L + SD) for i in range(self.count + 1)]
@@ -488,6 +488,18 @@ def up(x):
     return 2 * PITCH * math.ceil(x / (2 * PITCH) - 1e-9)
 
 
+def bank(devices):
+    """Parallel instances of one size drawn as one device, a finger each."""
+    first = devices[0]
+    for device in devices[1:]:
+        if (device.model, device.w, device.l, device.g, device.b) != (first.model, first.w, first.l, first.g, first.b) \
+                or {device.d, device.s} != {first.d, first.s}:
+            raise SystemExit(f"{device.name} differs from {first.name}, so they can't be drawn as one device")
+    drawn = Device(first.name, [first.d, first.g, first.s, first.b], first.model, first.w * len(devices), first.l)
+    drawn.split = (len(devices), first.w)
+    return drawn
+
+
 def path_cell(blocks):
     """delay_cell and the two equal taper stages after it: one cell, placed twice."""
     cell = gdstk.Cell("edge_path")
@@ -501,7 +513,8 @@ def path_cell(blocks):
                 raise SystemExit(f"impulse_former: {one} and {two} differ, so the two paths can't be one drawing")
     inverter(block, delay["XMN1"], delay["XMP1"])
     block.align()
-    sw, cap = switched_capacitor(block, delay["XMS"], delay["XMC"])
+    switches = bank([device for name, device in sorted(delay.items()) if name.startswith("XMS")])
+    sw, cap = switched_capacitor(block, switches, delay["XMC"])
     local = {"AT": "OUT", "T1": "TAPER", "T2": "EDGE"}
     for stage in taper:
         inverter(block, former[f"XMNT{stage}"], former[f"XMPT{stage}"], local.get)
