@@ -81,7 +81,21 @@ def read_blocks():
                 values = dict(re.findall(r"(\w+)=(\S+)", line))
                 blocks[current][1][words[0]] = Device(words[0], words[1:5], words[5].split("__")[1],
                                                       float(values["w"]), float(values["l"]))
+    for _, devices in blocks.values():
+        merge_parts(devices)
     return blocks
+
+
+def merge_parts(devices):
+    """Fold the parallel parts of a device (NAME_2, NAME_3, ...) into NAME, one drawing of their sum.
+
+    The PDK's own model bins stop at 100 um, so a wider device is written as parts.
+    """
+    for name in [name for name in devices if re.fullmatch(r".+_\d+", name)]:
+        part, whole = devices.pop(name), devices[name.rsplit("_", 1)[0]]
+        if (part.model, part.l, part.g, part.b, {part.d, part.s}) != (whole.model, whole.l, whole.g, whole.b, {whole.d, whole.s}):
+            raise SystemExit(f"{name} is not a parallel part of {whole.name}")
+        whole.w = round(whole.w + part.w, 6)
 
 
 def fingers(width):

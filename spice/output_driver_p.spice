@@ -68,9 +68,11 @@ XMCY2 SY2 VDDP SY2 VSS sky130_fd_pr__nfet_01v8 w=3.55 l=3.55 ad=1.0295 as=1.0295
 * The opening pfet is 75 um because its gate overlap makes the precursor, and a
 * wider one raised it past 10% of the peak at ss_cold. The 130 um rail pfet gives
 * the stack its drive, and 100 um left the P pulse a runt at ss_cold below 0.1 V.
+* It is two 65 um parts, because the PDK's own model bins stop at 100 um.
 * The 28.5 um nfet closes the window. The 14 um rest-hold nfet is half of it,
 * because 9 um let OUT move 7% of the peak on the falling CLK edge at ss.
-XMPGY MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XMPGY MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=65 l=0.15 ad=18.85 as=18.85 pd=130.58 ps=130.58
+XMPGY_2 MG YG VDDP VDDP sky130_fd_pr__pfet_01v8 w=65 l=0.15 ad=18.85 as=18.85 pd=130.58 ps=130.58
 XMPGX DRVP XG MG VDDP sky130_fd_pr__pfet_01v8 w=75 l=0.15 ad=21.75 as=21.75 pd=150.58 ps=150.58
 XMNGX DRVP XG VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMNGY DRVP YG VSS VSS sky130_fd_pr__nfet_01v8 w=28.5 l=0.15 ad=8.265 as=8.265 pd=57.58 ps=57.58
