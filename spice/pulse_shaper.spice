@@ -1,8 +1,9 @@
 * pulse shaper
 .subckt pulse_shaper DRVP DRVN OUT VSS
 
-* coupling caps, about 0.13 pF each and equal so both polarities see one load
-* 8 um square trades amplitude for the overlap of the two lobes at 260 ps
+* coupling caps, about 0.1 pF each and equal so both polarities see one load
+* 7 um square shortens the pulse at the bottom of VCTRL at ss by about 10 ps
+* against 8 um, for a little less amplitude
 XCP DRVP OUT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCN DRVN OUT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
