@@ -10,7 +10,7 @@ Operation
 
 On each rising CLK edge the core forms two edges, an early one (X) and a late one (Y), whose spacing grows with VCTRL. The modulator steers both edges into the driver of the selected polarity and holds the other driver at rest. The output gate of that driver is active between the two edges, so DRVP rises (DATA = 1) or DRVN falls (DATA = 0) for that window. The coupling capacitor and the shunt inductor differentiate the driver pulse into OUT, which gives a positive-first monocycle for DATA = 1 and a negative-first one for DATA = 0. The falling CLK edge sends nothing.
 
-VCTRL also loads the last edges of each driver through switched capacitors, so the driver's edges slow as the pulse widens, and the monocycle keeps its shape over the band. At the bottom of the VCTRL range the window is too short for the output gate, which then gives a runt. VCTRL up to about 0.3 V gives no full pulse of both polarities at tt, nor up to about 0.35 V at ss_cold and ss_hot, so keep VCTRL at the band settings below.
+VCTRL also loads the last edges of each driver through switched capacitors, so the driver's edges slow as the pulse widens. Every VCTRL setting from 0 to VDD gives a pulse of the right polarity at every corner, and the shortest ones come at VCTRL = 0.
 
 When EN rises, small soft-start switches fill the empty rails over a few nanoseconds, and the main header switches turn on once both driver rails are up. Each driver holds its own branch at rest through a gate on its own rail, so no lobe goes out while the rails fill or after EN falls.
 
@@ -88,46 +88,54 @@ The shunt inductor is not a kit device. The IP models it as 33 nH with 82.9 ohm 
 Setting the duration
 --------------------
 
-You set the duration with VCTRL. The corner moves the curve of duration against VCTRL, so you must find the setting for a wanted duration on each die, for example by measuring the spectrum. ``python3 -m lorimp.curves`` plots the curves of the extracted core at the five corners; the plot was not renewed for this circuit, and the table below comes from the band search of the tune bench.
-
-The settings that give 210, 235 and 260 ps on the nominal extracted core are recorded in ``lorimp/band_settings.toml`` (``make band``).
+You set the duration with VCTRL. The corner moves the curve of duration against VCTRL, so you must find the setting for a wanted duration on each die, for example by measuring the spectrum. The settings that give 210, 235 and 260 ps on the nominal extracted core are recorded in ``lorimp/band_settings.toml`` (``make band``), interpolated from the tune bench's grid of 13 settings at each corner. The table gives them with the shortest and longest pulse of the worse polarity (``signoff sim signoff/lorimp.toml tune --samples 0``, one run a corner, extracted core).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 20 14 14 14 19 19
 
    * - Corner
      - 210 ps
      - 235 ps
      - 260 ps
      - Shortest pulse
+     - Longest pulse
    * - tt (1.80 V, 27 C)
-     - 0.68 V
-     - 0.85 V
-     - 1.01 V
-     - 181 ps at 0.45 V
-   * - ff_cold (1.98 V, -40 C)
-     - 1.15 V
-     - 1.38 V
-     - 1.68 V
-     - 128 ps
-   * - ff_hot (1.98 V, 85 C)
-     - 1.20 V
-     - 1.49 V
-     - 1.85 V
-     - 141 ps
-   * - ss_hot (1.62 V, 85 C)
-     - not reached
-     - not reached
-     - 0.53 V
-     - 243 ps at 0.41 V
+     - 0.52 V
+     - 0.70 V
+     - 0.84 V
+     - 161 ps
+     - 398 ps
    * - ss_cold (1.62 V, -40 C)
-     - not reached
-     - not reached
-     - not reached
-     - 267 ps at 0.37 V
+     - 0.15 V
+     - 0.26 V
+     - 0.34 V
+     - 186 ps
+     - 638 ps
+   * - ss_hot (1.62 V, 85 C)
+     - 0.06 V
+     - 0.23 V
+     - 0.37 V
+     - 204 ps
+     - 533 ps
+   * - ff_cold (1.98 V, -40 C)
+     - 0.96 V
+     - 1.13 V
+     - 1.31 V
+     - 127 ps
+     - 308 ps
+   * - ff_hot (1.98 V, 85 C)
+     - 0.90 V
+     - 1.12 V
+     - 1.33 V
+     - 149 ps
+     - 314 ps
 
-At ss_cold the shortest full pulse is longer than 260 ps, so the band is not reached there, and at ss_hot it starts at 243 ps. At tt no full pulse of both polarities comes out below about 0.3 V.
+The shortest pulse comes at VCTRL = 0. At ss_hot the 210 ps setting lies 6 ps above it, so a die at that corner has little range below the band.
+
+The duration also moves with the supply. At tt and the 235 ps setting it changes by -5.4 ps for each 1% of VDD, from 266.3 ps at 1.71 V to 212.6 ps at 1.89 V as the mean of both polarities (``make supply``, extracted core), so the supply must be held as tightly as the duration, or VCTRL set against the supply that the die will see.
+
+.. image:: duration_vctrl.png
 
 Electrical characteristics
 --------------------------

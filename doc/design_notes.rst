@@ -1,7 +1,203 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the circuit, with its cause and the fix. Figures name the run that made them and say whether they come from the schematic or the extracted core. Runs called the chain are whole-chain transients of the core and shaper made while sizing, through ``lorimp.benches.tune`` and ``lorimp.bench`` at one corner, and not kept in the project. The third circuit (tapered edge pair, scaled first tuned stages, clamps on the drivers' own rails and the decoupling ahead of the header) comes first, then the second circuit's notes and the first circuit's.
+Each entry is a design failure met while building the circuit, with its cause and the fix. Figures name the run that made them and say whether they come from the schematic or the extracted core. Runs called the chain are whole-chain transients of the extracted core with the header and shaper, made while sizing through ``lorimp.bench`` at one corner, one P and one N pulse a run, and not kept in the project. Runs named by a ``signoff sim`` command were made on the circuit described, one bench at one corner. The fourth circuit (output-gate devices sized by their jobs, binned native switches, benches of fixed work) comes first, then the third circuit's notes, the second's and the first's.
+
+Symmetric output gates set the short end at ss
+----------------------------------------------
+
+The third circuit's output gates were symmetric. The NAND's pfet on XG, which only holds DRVN high between pulses, was as wide as the pfet that closes the window, and the NOR's nfet on XG as wide as its closing nfet. DRVN then carried 140 um of pfet drain, and the opening edge coupled into it through the rest-hold pfet's overlap. On the landed extracted core at VCTRL = 0 (chain, P pulse on the first CLK edge) the N pulse was a runt at ss_cold and ss_hot (DRVN swing 33% and 21% of VDD, precursor 18%), and the P pulse was a runt at ss_cold (27%, precursor 20%).
+
+Each output-gate device is now sized for its own job, and each second tuned stage is sized for the gate input it drives, so all four gate inputs of both drivers slew alike although their loads differ (89 to 158 um of gate). A rest-hold device is the smallest that keeps OUT near 5% of the peak on the falling CLK edge. With the rest-hold devices at a fifth of their partners, the N pulse at VCTRL = 0 was full at ss_cold (210 ps, swing 77%, precursor 6.0%) and both pulses at ss_hot (180 and 203 ps), but the P pulse at ss_cold was still a runt (swing 51%, precursor 12.9%, chain of that variant). The next entries give the rest of the way. On the built circuit the tune bench gives both polarities full at VCTRL = 0 at every corner, at 185.9 and 186.2 ps at ss_cold and 200.1 and 204.3 ps at ss_hot, so duration_short is met with 24 and 6 ps to spare.
+
+The rest-hold devices ended above a fifth. At 9 um the NOR's rest-hold nfet let OUT move 6.8 to 7.1% of the peak on the falling CLK edge at ss, and at 14 um, half of the closing nfet, 4.5 to 5.7%. The NAND's rest-hold pfet is 24 um, a quarter of its partner, and leaves 5.0 to 6.0% at ss.
+
+The polarities drift apart with temperature
+-------------------------------------------
+
+The NOR opens its window with pfets and closes it with an nfet, and the NAND does the reverse. At 1.62 V a pfet is slowest at cold and an nfet at hot, so the P gate eats more of its window at cold and the N gate at hot. The chain (extracted core, VCTRL = 0.1 V) gives the delays from the gate input's half swing to DRV's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay to DRV
+     - ss_cold
+     - ss_hot
+   * - P opens (pfet stack)
+     - 72.8 ps
+     - 60.4 ps
+   * - P closes (nfet)
+     - 36.4 ps
+     - 48.6 ps
+   * - N opens (nfet stack)
+     - 59.8 ps
+     - 62.0 ps
+   * - N closes (pfet)
+     - 50.5 ps
+     - 35.6 ps
+
+So W_P - W_N moves by about 40 ps between ss_cold and ss_hot, while the gate input windows move together. The replica stage ahead of each buffer now carries the opposite drift. In the P driver the window opens through the replica's nfet pull-down (3.2 um), which slows at hot, and closes through its rail pfet (9.8 um), which slows at cold. In the N driver it opens through the replica's pfet pull-up (8.5 um) and closes through its rail nfet (2.3 um). Attempts on the chain, each on the extracted core of its variant:
+
+#. The P replica's rail pfet from 11.65 to 9 um alone. N - P came to -3 ps at tt, +23 ps at ss_cold and -4.5 ps at ss_hot.
+#. All four replica devices far weaker (nfets 2.5 and 2.6 um, pfets 8.5 and 9 um). The drift reversed to +10 ps at ss_cold and +19 ps at ss_hot.
+#. The built sizes above. The tune bench gives width differences of 1.6 ps at tt, 3.7 ps at ss_cold, 9.0 ps at ss_hot, 13.3 ps at ff_cold and 1.7 ps at ff_hot on the nominal circuit.
+
+The width_difference row (1.5 ps) stays pending with these figures. The polarities' amplitudes match within 0.8 to 6.5% at every corner.
+
+The opening pfet's overlap sets the precursor at ss_cold
+-------------------------------------------------------
+
+Before the NOR's stack conducts, XG falls by a pfet threshold, and the opening pfet's gate overlap couples that fall into DRVP. At ss_cold the threshold is a large share of 1.62 V, so the dip ahead of the first lobe reached 10 to 13% of the peak, and the polarity of the lowest pulses read wrong. A wider opening pfet couples more, and a wider rail pfet adds drive without coupling. P pulse at ss_cold (chain, VCTRL 0.05 and 0.1 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Opening and rail pfet
+     - Precursor
+     - DRVP swing
+   * - 110 and 130 um
+     - 11.5 and 10.7%
+     - 62 and 69%
+   * - 91 and 130 um
+     - 9.1 and 8.7%
+     - 80 and 84%
+   * - 75 and 130 um (built)
+     - 8.4 and 8.0%
+     - 75 and 79%
+   * - 75 and 100 um
+     - 10.6 and 9.7%
+     - 58 and 64%
+
+The rail pfet is written as two 65 um parts, because the PDK's own model bins stop at 100 um.
+
+Job-sized gates put 20 ps between the zero crossings
+-----------------------------------------------------
+
+The N driver's nfet stack opens its window about 8 ps sooner than the P driver's pfet stack, and the lighter N gate input arrives about 8 ps earlier, so the centre of DRVN's window led DRVP's by 20 ps at tt (chain, VCTRL 0.9 V, against -3 ps on the third circuit). The N steering gates of the modulator now hold both N edges back, with a 10 um switching pfet on XN (from 18 um) and a 4.2 um pull-down on YN (from 7 um). On the chain a 11 and 4.5 um pair left the window centres 2.3 ps apart at tt, 12.7 ps at ss_cold and 7.7 ps at ff_hot, and an 8 and 3.5 um pair -14, -6.6 and -4.2 ps.
+
+The tune bench measures the skew at OUT's zero crossing and gives 2.9 ps at tt, 8.3 and 9.7 ps at ss and 43.0 and 29.5 ps at ff_cold and ff_hot. At ff the window centres are still close (2.7 ps at ff_cold at the 235 ps setting, chain), but DRV's edges are only 40 to 47 ps against a 150 ps window, so OUT stays near zero between two separate lobes and its zero crossing wanders along that flat stretch. This is the same cause as the low spectral peak below. The skew rows stay pending.
+
+The edges of the fourth circuit
+-------------------------------
+
+``make edges CORNER=...`` (``signoff sim signoff/lorimp.toml edges``) was run at the five corners on the extracted core. At VCTRL = 0 the bench ends in a failure at every corner, because neither DRV reaches 90% of its rail there (60 to 89%), so it prints no 10-90% DRV edge at that setting. Its figures were read from each run's ``post.log``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge bench, extracted core
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - X, Y edges (ps), VCTRL 0
+     - 71 / 93
+     - 71 / 100
+     - 97 / 122
+     - 49 / 70
+     - 73 / 81
+   * - XP, YP edges (ps), VCTRL 0
+     - 59 / 92
+     - 63 / 134
+     - 83 / 119
+     - 43 / 74
+     - 57 / 79
+   * - XN, YN edges (ps), VCTRL 0
+     - 128 / 79
+     - 177 / 86
+     - 169 / 105
+     - 97 / 57
+     - 108 / 79
+   * - P gate XG, YG edges (ps), VCTRL 0
+     - 68 / 86
+     - 74 / 107
+     - 91 / 110
+     - 49 / 66
+     - 70 / 80
+   * - N gate XG, YG edges (ps), VCTRL 0
+     - 96 / 71
+     - 109 / 75
+     - 114 / 97
+     - 74 / 54
+     - 88 / 73
+   * - Former, P and N windows (ps), VCTRL 0
+     - 31 / 68 / 60
+     - 51 / 104 / 68
+     - 43 / 92 / 83
+     - 26 / 50 / 39
+     - 22 / 51 / 60
+   * - DRVP, DRVN swing (mV), VCTRL 0
+     - 1413 / 1474
+     - 1145 / 968
+     - 1215 / 1152
+     - 1576 / 1790
+     - 1588 / 1763
+   * - Precursor P, N (%), VCTRL 0
+     - 4.2 / 6.6
+     - 8.2 / 8.4
+     - 4.6 / 7.3
+     - 4.0 / 5.9
+     - 3.2 / 6.0
+   * - OUT after the falling CLK edge, P, N (%), VCTRL 0
+     - 3.6 / 3.9
+     - 4.0 / 6.5
+     - 4.3 / 4.3
+     - 2.8 / 3.6
+     - 2.1 / 3.4
+   * - Former, P and N windows (ps), VCTRL = VDD
+     - 263 / 293 / 286
+     - 496 / 534 / 493
+     - 361 / 403 / 389
+     - 214 / 232 / 224
+     - 182 / 205 / 219
+   * - DRVP rise, fall (ps), VCTRL = VDD
+     - 71 / 52
+     - 98 / 56
+     - 100 / 71
+     - 51 / 37
+     - 58 / 53
+   * - DRVN fall, rise (ps), VCTRL = VDD
+     - 55 / 56
+     - 70 / 76
+     - 79 / 78
+     - 37 / 42
+     - 49 / 48
+   * - DRVP rise against DRVN fall, DRVP fall against DRVN rise (%), VCTRL = VDD
+     - 26.1 / 9.0
+     - 33.6 / 29.7
+     - 22.9 / 9.2
+     - 31.4 / 12.2
+     - 17.5 / 11.6
+   * - Precursor P, N (%), VCTRL = VDD
+     - 3.0 / 5.1
+     - 5.3 / 4.3
+     - 3.3 / 5.0
+     - 2.7 / 4.9
+     - 3.1 / 5.1
+
+The XN rise is the slowest edge of the path (128 ps at tt, 177 ps at ss_cold), because the N steering's switching pfet was cut to 10 um to bring the two pulses' zero crossings together (the entry above on the skew). Y, YP and the gate inputs also miss the 75 ps budget at tt and 100 ps at ss_cold in places, and the former's window at VCTRL = 0 grows 1.64 times from tt to ss_cold, against 1.5. DRVP's rise stays 17 to 34% slower than DRVN's fall at VCTRL = VDD, because the stacked pfets of the NOR carry its rise and the stacked nfets of the NAND its fall, and their ratio moves from 0.23 at ss_cold to 0.53 at ff_hot. These budgets stand in ``signoff/pending``.
+
+The long end had no margin at ff_hot
+------------------------------------
+
+The longest pulse at ff_hot was 261.4 ps. The delay cell's capacitor went from 9 to 12.6 um2, and its switch from one 2.75 um device to four 0.7 um instances. A narrow switch charges little of the capacitor within the edge at low VCTRL and most of it near VDD, so the long end grows while the short end at ss stays in place. The tune bench gives 313.7 ps at ff_hot and 308.1 ps at ff_cold.
+
+Unbinned widths stopped the PDK's own library
+---------------------------------------------
+
+The kit's standard ngspice library bins nfet_03v3_nvt at l = 0.5 um only at 0.42, 0.7, 1, 4 and 10 um, and pfet_01v8 up to 100 um, and stops on any other size with "could not find a valid modelname". Every native switch is now 0.7, 1, 4 or 10 um, one instance each, and the NOR's 130 um rail pfet is two parts. ``make kit-library`` runs the energy bench on the schematic at tt through ``sky130A/libs.tech/ngspice/sky130.lib.spice`` and gives 6.90 pJ. The two model sets differ in the native switch, which conducts later in the kit's library: at tt and VCTRL = VDD the delay cell's delta is about 102 ps there against 140 ps with the project's models, so a user of the kit's library sees the band at a higher VCTRL.
+
+The energy is over the 8 pJ budget
+----------------------------------
+
+The job-sized gates cost charge: the energy bench gives 8.66 pJ at tt on the extracted core with the gates of the previous entries (``signoff sim signoff/lorimp.toml energy --corner tt``), against 7.87 pJ before. With a separate source for each rail of the extracted core (tt, VCTRL = VDD, alternating data, a deck not kept in the project) the core draws 3.03 pJ from VDDV, 3.08 pJ from VDDP and 2.64 pJ from VDDN per average pulse. ``make sizes`` puts the largest terms in the P driver's YG (0.57 pJ), DRVN and DRVP (0.34 and 0.30 pJ) and the P stack's middle node (0.23 pJ). Attempts to find the charge elsewhere:
+
+#. The NOR's rail pfet at 100 um in place of 130 um. It saved YG charge, but the P pulse at ss_cold was a runt up to 0.1 V with a 10.6% precursor (chain), which loses duration_short.
+#. The N steering's switching pfet from 18 to 10 um and its YN pull-down from 7 to 4.2 um, which the skew needed anyway and which take gate charge off XD and YD.
+#. A smaller tuned capacitor in the delay cell (13 to 12.6 um2) for the long end.
+
+The specification's energy row (12 pJ) is met. energy_budget stays pending with its figure, because every row of the specification that the gates hold comes first.
 
 Slow edges set the window at ss
 -------------------------------
@@ -64,7 +260,7 @@ The shortest pulse of both polarities at ss is set by the window that the output
 #. A 90 and 28 um gate with the first tuned stage and replica at a quarter in place of a sixth. The shortest pulse at ss_cold was 226 and 237 ps (schematic) for 0.36 pJ more.
 #. Neutralizing capacitors of 3 um2 from the buffer outputs to DRVP and DRVN, to cancel the feedthrough. The N pulse was lost at tt up to VCTRL = 0.2 V, and both were lost at ss_cold up to 0.3 V (schematic).
 
-None of them gives 210 ps at ss within the 8 pJ budget. A gate that holds the short end at ss needs a full pulse from a window under about 70 ps there, which takes an output gate larger than 120 and 44 um and tuned capacitance in proportion, about 10 pJ a pulse. duration_short, band_reach and the polarity rows at ss stay pending with their figures.
+None of them gave 210 ps at ss. The probes of the third circuit then showed that the balance between the polarities, not the gate's size, set the short end, because the rest-hold devices were as large as the working ones. The fourth circuit's gates are sized by their jobs and meet the row at every corner (the first entry above).
 
 A stiff core rail shortened the P pulse
 ---------------------------------------

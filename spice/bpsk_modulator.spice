@@ -48,16 +48,16 @@ XMPYP2 YP SELP VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 
 * N branch steering, NOR with SELNB, select device next to the output
 * The XN rise opens the N window through the stack, so the static select device
-* is the wider one and the switching device keeps its gate load down. The 10 um
-* switching pfet and the 4.2 um YN pull-down hold both N edges back by about
-* 20 ps at tt, because the N driver's nfet stack opens its window faster than the
-* P driver's pfet stack, and the two pulses must cross zero together.
+* is the wider one and the switching device keeps its gate load down. The 12.25 um
+* switching pfet and the 4.5 um YN pull-down hold both N edges back by about
+* 15 ps at tt, because the N driver's nfet stack opens its window faster than the
+* P driver's pfet stack, and the two pulses must be centred together.
 XMPXN1 XN SELNB MXN VDDV sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMPXN2 MXN XD VDDV VDDV sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPXN2 MXN XD VDDV VDDV sky130_fd_pr__pfet_01v8 w=12.25 l=0.15 ad=3.5525 as=3.5525 pd=25.08 ps=25.08
 XMNXN1 XN XD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNXN2 XN SELNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPYN1 YN SELNB MYN VDDV sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMPYN2 MYN YD VDDV VDDV sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMNYN1 YN YD VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMNYN1 YN YD VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMNYN2 YN SELNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends bpsk_modulator

@@ -18,11 +18,11 @@ XN, YN ─[output_driver_n: tuned stage, replica, clamped buffer, tuned stage, N
 
 On the rising CLK edge X falls and Y rises. The tunable delay cell loads its rising edge with an NMOS capacitor switched by VCTRL, so the gap between the two edges grows with VCTRL. Each delay cell drives a small inverter and a fan-out-2 taper, so every untuned edge of the pulse path is sharp and the window at VCTRL = 0 scales with the corner as an inverter chain does. The modulator steers both edges into one driver and clamps the other driver's inputs at their rest levels. The output gate forms the pulse from the two edges: DRVP = NOR is high, or DRVN = NAND is low, for the window between them. No narrow pulse travels before the output gate.
 
-Each driver path passes two VCTRL-tuned stages of the delay cell's kind, one on a rising and one on a falling edge, so the tuned delay cancels in the window and only the slope of the last edge grows with VCTRL. The first tuned stage is a sixth of the second in every device and drives a replica of the output gate at a sixth, so both stages see the same relative load. The buffer between them is a NOR (P) or NAND (N) gate on the driver's own rail, and a select that is low whenever EN is low or VDDV is down holds the driver at rest through it. The series MIM caps differentiate the driver pulse into the 50 ohm load.
+Each driver path passes two VCTRL-tuned stages of the delay cell's kind, one on a rising and one on a falling edge, so the tuned delay cancels in the window and only the slope of the last edge grows with VCTRL. The first tuned stage is the same in all four paths and drives a replica gate, and each second tuned stage is sized for the gate input it drives, so all four gate inputs slew alike. The buffer between the two tuned stages is a NOR (P) or NAND (N) gate on the driver's own rail, and a select that is low whenever EN is low or VDDV is down holds the driver at rest through it. Each device of the output gates is sized for its own job. The opening device sits at DRV and the late input's device at the rail, and the device that only holds DRV at rest is small. The NOR opens with pfets and the NAND with nfets, so the two gates eat their windows differently at cold and at hot, and the replica stages carry part of the opposite drift. The series MIM caps differentiate the driver pulse into the 50 ohm load.
 
 The decoupling sits on VDD ahead of the header, so a wake charges only the core's own capacitance. Small soft-start switches fill the empty rails over a few nanoseconds, and the main switches, sized so that their on-resistance alone holds each rail within 3% during a pulse, turn on once both driver rails are up.
 
-The drawn core (receiver, delay cells, impulse former, modulator and both drivers) is 130 by 65 um. The shaper, the header and the decoupling stay outside it.
+The drawn core (receiver, delay cells, impulse former, modulator and both drivers) is 136 by 65 um. The shaper, the header and the decoupling stay outside it.
 
 ![Core layout](doc/core_layout.png)
 
@@ -81,7 +81,7 @@ make pulse     # installs the Python packages, draws and extracts the core, simu
 make test      # installs the Python packages, runs the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make tune CORNER=ss_cold` (likewise bpsk, energy, wake, standby, jitter, model, burst and edges) runs one bench at one corner through `signoff sim`. `make edges` prints the 10-90% edges and half-swing times of the pulse path, both windows and the DRV swings at VCTRL = 0 and VDD, and `python3 -m lorimp.burst --extracted build/extracted/tx_core.spice` gives the energy per pulse against burst length. `make band` renews the VCTRL settings of 210, 235 and 260 ps that the mismatch samples and the model use, and `make plots` remakes the plots of `doc/datasheet.rst` from the extracted core and the model (about 25 minutes). `make design CORNER=tt` runs the block design benches in `benches/design/` on the schematic, `make crossings` runs them at the crossings of the ranges and writes `doc/crossings.rst`, and `make tables` builds the device, gm/ID, inverter and capacitance tables that `lorimp/sizing.py` sizes from. `make layout` writes the core's GDS into `build/layout/`, and `make layout-png` redraws `doc/core_layout.png`.
+`make tune CORNER=ss_cold` (likewise bpsk, energy, wake, standby, jitter, model, burst and edges) runs one bench at one corner through `signoff sim`. `make edges` prints the 10-90% edges and half-swing times of the pulse path, both windows, the DRV swings and edges, the precursor ahead of each pulse and OUT's excursion on the falling CLK edge at VCTRL = 0 and VDD, and it fails where a DRV pulse does not reach 90% of its rail, and `python3 -m lorimp.burst --extracted build/extracted/tx_core.spice` gives the energy per pulse against burst length. `make band` renews the VCTRL settings of 210, 235 and 260 ps that the mismatch samples and the model use, and `make plots` remakes the plots of `doc/datasheet.rst` from the extracted core and the model (about 25 minutes). `make design CORNER=tt` runs the block design benches in `benches/design/` on the schematic, `make crossings` runs them at the crossings of the ranges and writes `doc/crossings.rst`, and `make tables` builds the device, gm/ID, inverter and capacitance tables that `lorimp/sizing.py` sizes from. `make layout` writes the core's GDS into `build/layout/`, and `make layout-png` redraws `doc/core_layout.png`. `make supply` gives the duration's supply sensitivity at tt, and `make kit-library` runs the energy bench on the schematic through the PDK's own `sky130.lib.spice`, which a user of that library would simulate with.
 
 ## Ports
 
