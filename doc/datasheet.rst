@@ -12,7 +12,7 @@ On each rising CLK edge the core forms two edges, an early one (X) and a late on
 
 VCTRL also loads the last edges of each driver through switched capacitors, so the driver's edges slow as the pulse widens. Every VCTRL setting from 0 to VDD gives a pulse of the right polarity at every corner, and the shortest ones come at VCTRL = 0.
 
-When EN rises, small soft-start switches fill the empty rails over a few nanoseconds, and the main header switches turn on once both driver rails are up. Each driver holds its own branch at rest through a gate on its own rail, so no lobe goes out while the rails fill or after EN falls.
+When EN rises, small soft-start switches fill the empty rails over a few nanoseconds, and the main header switches follow at a rate set by a poly resistor, so no rail rises faster than 1 V/ns at any corner. Each driver holds its own branch at rest through a gate on its own rail, so no lobe goes out while the rails fill or after EN falls.
 
 Ports
 -----

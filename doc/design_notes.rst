@@ -73,9 +73,13 @@ The rail pfet is written as two 65 um parts, because the PDK's own model bins st
 Job-sized gates put 20 ps between the zero crossings
 -----------------------------------------------------
 
-The N driver's nfet stack opens its window about 8 ps sooner than the P driver's pfet stack, and the lighter N gate input arrives about 8 ps earlier, so the centre of DRVN's window led DRVP's by 20 ps at tt (chain, VCTRL 0.9 V, against -3 ps on the third circuit). The N steering gates of the modulator now hold both N edges back, with a 10 um switching pfet on XN (from 18 um) and a 4.2 um pull-down on YN (from 7 um). On the chain a 11 and 4.5 um pair left the window centres 2.3 ps apart at tt, 12.7 ps at ss_cold and 7.7 ps at ff_hot, and an 8 and 3.5 um pair -14, -6.6 and -4.2 ps.
+The N driver's nfet stack opens its window about 8 ps sooner than the P driver's pfet stack, and the lighter N gate input arrives about 8 ps earlier, so the centre of DRVN's window led DRVP's by 20 ps at tt (chain, VCTRL 0.9 V, against -3 ps on the third circuit). The N steering gates of the modulator now hold both N edges back, with a narrower switching pfet on XN (from 18 um) and a weaker pull-down on YN (from 7 um). Three trims were made on the chain at the 235 ps settings, each on the extracted core of its variant:
 
-The tune bench measures the skew at OUT's zero crossing and gives 2.9 ps at tt, 8.3 and 9.7 ps at ss and 43.0 and 29.5 ps at ff_cold and ff_hot. At ff the window centres are still close (2.7 ps at ff_cold at the 235 ps setting, chain), but DRV's edges are only 40 to 47 ps against a 150 ps window, so OUT stays near zero between two separate lobes and its zero crossing wanders along that flat stretch. This is the same cause as the low spectral peak below. The skew rows stay pending.
+#. 10 and 4.2 um. The DRV window centres came within 3.0 ps at tt, but the model bench (``signoff sim signoff/lorimp.toml model``) placed the N monocycle 6.5 ps after the P monocycle at tt and 14.3 ps after it at ss_hot, and the line margin was 6.5 dB at tt and 0.4 dB at ss_hot. The model's centre is halfway between the outer 10% crossings, which sits about 4 ps later for the N pulse than its DRV window centre.
+#. 11 and 5.5 um. The N window moved 12 ps at its close and 1.4 ps at its open, so the N pulse narrowed by 10 to 24 ps.
+#. 12.25 and 4.5 um (built), which moves both N edges alike. The DRV window centres are 2.2 ps apart at tt, 9.8 and 2.8 ps at ss_cold and ss_hot, and 5.9 and 7.3 ps at ff_cold and ff_hot, and the DRV windows agree within 2 ps at every corner but ff_cold (7.5 ps).
+
+At ff the DRV edges are only 40 to 47 ps against a 150 ps window, so OUT stays near zero between two separate lobes and its zero crossing wanders along that flat stretch. The tune bench's skew row, which reads that zero crossing, therefore shows tens of picoseconds at ff while the window centres are a few picoseconds apart. This is the same cause as the low spectral peak below. The skew rows stay pending.
 
 The edges of the fourth circuit
 -------------------------------
@@ -182,6 +186,13 @@ The long end had no margin at ff_hot
 ------------------------------------
 
 The longest pulse at ff_hot was 261.4 ps. The delay cell's capacitor went from 9 to 12.6 um2, and its switch from one 2.75 um device to four 0.7 um instances. A narrow switch charges little of the capacitor within the edge at low VCTRL and most of it near VDD, so the long end grows while the short end at ss stays in place. The tune bench gives 313.7 ps at ff_hot and 308.1 ps at ff_cold.
+
+The header's hand-over snapped the rails at ff_cold
+---------------------------------------------------
+
+The main switches' gate was pulled down by a stack gated by VDDP and VDDN, which grows stronger as the rails rise, so the hand-over fed itself. On the wake bench at ff_cold the soft-start switches brought the rails to about 1.0 to 1.3 V, and the rails then went from 1.26 to 1.96 V in about 0.7 ns as the gate passed 1 V, 1.36 V/ns at the fastest 100 ps (``signoff sim signoff/lorimp.toml wake --corner ff_cold``). DRVN follows VDDN up through its clamped NAND, and a faster ramp puts a lobe on OUT. A stronger soft-start, a resistor in series with the rail-gated stack, or resistors on the soft-start switches each kept the fast hand-over, missed the 15 ns settling at ss_cold, or raised the first rise above 1 V/ns. The rail-gated stack cannot stay, because at ss_cold the rails stall near 1.05 V, too close to the nfet threshold.
+
+An nfet now follows EN into a 4.3 kohm poly resistor (res_high_po), so the gate falls at a rate that the rails do not set. A resistor alone left a slow tail on the gate, and the first pulse at ss_cold came out 6.8% longer than the settled one, so a small replica of the switches latches once the gate is well past their threshold and a 4 um nfet empties the gate. The latch's reference is turned off once it trips, so it draws nothing while EN is high. The wake bench gives 0.67 V/ns at ff_cold and 0.45 V/ns at tt, the rails settle within 1% 12.6 ns after EN at ss_cold, and the standby current at ff_hot stays at 0.157 uA. These header runs were made on the third revision's drivers, before the last trims of the steering.
 
 Unbinned widths stopped the PDK's own library
 ---------------------------------------------

@@ -211,7 +211,7 @@ The plan was reviewed before design work started, against the specification alon
      - DRVN follows VDDN up through its clamped NAND at every wake, and a rail ramp faster than about 1 V/ns puts a lobe on OUT.
      - medium
      - The rails rise no faster than 1 V/ns at ff_cold.
-     - Wake bench (``rail_slew_v_per_ns``), bpsk bench (lobe before the first edge).
+     - Wake bench (project row rail_slew), bpsk bench (lobe before the first edge).
    * - F4
      - The CI rule changed only the sample search, while the model bench's step-up took most of the time.
      - medium

@@ -8,15 +8,37 @@
 * gates fire a lobe of about a third of the pulse before the first edge.
 XENNF SOFT EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XENPF SOFT EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The main switches' gate is pulled down hard only once both driver rails are
-* up, through a stack gated by the rails themselves, so the hand-over tracks the
-* corner. The weak device alone turns the switches on if the rails stall.
-XENN GATE EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XENN1 GATE EN MEN1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XENN2 MEN1 VDDP MEN2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XENN3 MEN2 VDDN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * turns the switches off within about 10 ns of EN falling
 XENP GATE EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Main switch gate pull-down
+* Pull the gate down on a current that the rails do not set. A pull-down gated by
+* the rails grows as they rise and turns the hand-over into a snap (1.36 V/ns at
+* ff_cold). XENN1 follows EN into the poly resistor instead, so the gate falls at
+* about (VDD - Vt)/(R*C) whatever the rails do.
+* 4 um keeps the follower's own drop small
+XENN1 GATE EN SINK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4.3 kohm at tt lets the soft-start take the driver rails past their clamp level
+* before the switches conduct, holds the hand-over to 0.63 V/ns at ff_hot and
+* settles every rail within 1% 12.6 ns after EN at ss_cold
+XRPD SINK VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8
+
+* Finisher
+* The resistor alone leaves a slow tail on the gate, and the first pulse at
+* ss_cold then comes out 6.8% longer than the settled one. A small replica of the
+* switches latches DONE once the gate is well past their threshold, and XFINISH
+* empties the gate. DONEB turns the reference off, so the latch draws nothing
+* while EN is high.
+* 4 um cuts the replica while EN is low, so XCLEAR clears DONE without a fight
+XARM SENSE SOFT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 um against the 0.42/4 reference trips 1.6 to 3.7 ns after the rails are within 1%
+XREPLICA DONE GATE SENSE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF DONE DONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDONEP DONEB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDONEN DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCLEAR DONE SOFT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 4 um takes the gate from the trip level to 20 mV in 2 to 4 ns
+XFINISH GATE DONE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Soft-start switches, long to limit the charging current
 XSVDDV VDDV SOFT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -186,5 +186,23 @@ else
   print q_wake q_off gate_end i_end
   let failed = 1
 end
+
+* fastest rise of the driver rails over any 100 ps before the pulse
+* VDDV carries no load on this bench, so its rise says nothing about the core and
+* is left out. Linearize last, because it makes a new current plot.
+linearize v(vddp) v(vddn)
+let step = time[1] - time[0]
+let span = floor(100p/step + 0.5)
+let last = floor(39n/step)
+let upper = last - span
+if span > 0 & upper > 0
+  let rise_p = v(vddp)[$&span,$&last] - v(vddp)[0,$&upper]
+  let rise_n = v(vddn)[$&span,$&last] - v(vddn)[0,$&upper]
+  let rail_slew_v_per_ns = max(vecmax(rise_p), vecmax(rise_n))/(1e9*span*step)
+  print rail_slew_v_per_ns
+else
+  echo "Error: rail slew measure failed"
+  let failed = 1
+end
 .endc
 .end

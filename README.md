@@ -20,7 +20,7 @@ On the rising CLK edge X falls and Y rises. The tunable delay cell loads its ris
 
 Each driver path passes two VCTRL-tuned stages of the delay cell's kind, one on a rising and one on a falling edge, so the tuned delay cancels in the window and only the slope of the last edge grows with VCTRL. The first tuned stage is the same in all four paths and drives a replica gate, and each second tuned stage is sized for the gate input it drives, so all four gate inputs slew alike. The buffer between the two tuned stages is a NOR (P) or NAND (N) gate on the driver's own rail, and a select that is low whenever EN is low or VDDV is down holds the driver at rest through it. Each device of the output gates is sized for its own job. The opening device sits at DRV and the late input's device at the rail, and the device that only holds DRV at rest is small. The NOR opens with pfets and the NAND with nfets, so the two gates eat their windows differently at cold and at hot, and the replica stages carry part of the opposite drift. The series MIM caps differentiate the driver pulse into the 50 ohm load.
 
-The decoupling sits on VDD ahead of the header, so a wake charges only the core's own capacitance. Small soft-start switches fill the empty rails over a few nanoseconds, and the main switches, sized so that their on-resistance alone holds each rail within 3% during a pulse, turn on once both driver rails are up.
+The decoupling sits on VDD ahead of the header, so a wake charges only the core's own capacitance. Small soft-start switches fill the empty rails over a few nanoseconds, and the main switches, sized so that their on-resistance alone holds each rail within 3% during a pulse, follow at a rate set by a poly resistor, so no rail rises faster than 1 V/ns. A small replica of the switches then finishes pulling their gate down.
 
 The drawn core (receiver, delay cells, impulse former, modulator and both drivers) is 136 by 65 um. The shaper, the header and the decoupling stay outside it.
 
