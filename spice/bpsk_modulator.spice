@@ -49,7 +49,7 @@ XMPYP2 YP SELP VDDV VDDV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 * N branch steering, NOR with SELNB, select device next to the output
 * The XN rise opens the N window through the stack, so the static select device
 * is the wider one and the switching device keeps its gate load down. The 12.25 um
-* switching pfet and the 4.5 um YN pull-down hold both N edges back by about
+* switching pfet and the 5 um YN pull-down hold both N edges back by about
 * 15 ps at tt, because the N driver's nfet stack opens its window faster than the
 * P driver's pfet stack, and the two pulses must be centred together.
 XMPXN1 XN SELNB MXN VDDV sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
@@ -58,6 +58,6 @@ XMNXN1 XN XD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XMNXN2 XN SELNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPYN1 YN SELNB MYN VDDV sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMPYN2 MYN YD VDDV VDDV sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMNYN1 YN YD VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMNYN1 YN YD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNYN2 YN SELNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends bpsk_modulator
