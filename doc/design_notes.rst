@@ -77,7 +77,9 @@ The N driver's nfet stack opens its window about 8 ps sooner than the P driver's
 
 #. 10 and 4.2 um. The DRV window centres came within 3.0 ps at tt, but the model bench (``signoff sim signoff/lorimp.toml model``) placed the N monocycle 6.5 ps after the P monocycle at tt and 14.3 ps after it at ss_hot, and the line margin was 6.5 dB at tt and 0.4 dB at ss_hot. The model's centre is halfway between the outer 10% crossings, which sits about 4 ps later for the N pulse than its DRV window centre.
 #. 11 and 5.5 um. The N window moved 12 ps at its close and 1.4 ps at its open, so the N pulse narrowed by 10 to 24 ps.
-#. 12.25 and 4.5 um (built), which moves both N edges alike. The DRV window centres are 2.2 ps apart at tt, 9.8 and 2.8 ps at ss_cold and ss_hot, and 5.9 and 7.3 ps at ff_cold and ff_hot, and the DRV windows agree within 2 ps at every corner but ff_cold (7.5 ps).
+#. 12.25 and 4.5 um, which moves both N edges alike. The DRV window centres came 2.2 ps apart at tt, 9.8 and 2.8 ps at ss_cold and ss_hot, and 5.9 and 7.3 ps at ff_cold and ff_hot, and the DRV windows within 2 ps at every corner but ff_cold (7.5 ps). The tune bench then gave 210.2 ps for the shortest N pulse at ss_hot, just past the 210 ps row, so the YN pull-down went to 5 um, which closes the N window a little earlier at hot.
+
+With 12.25 and 5 um (built) the model bench puts the two monocycles' centres within 3.3 ps of each other at tt, 4.6 ps at ss_hot and 8.4 ps at ss_cold on the nominal circuit, and the line margin is 12.65 dB at tt, 9.62 dB at ss_hot and 5.27 dB at ss_cold over the band settings and ten samples (``signoff sim signoff/lorimp.toml model --corner ...``). The N pulse sits early at cold and late at hot because of the gates' drift in the entry above, so spectral_lines stays pending at ss.
 
 At ff the DRV edges are only 40 to 47 ps against a 150 ps window, so OUT stays near zero between two separate lobes and its zero crossing wanders along that flat stretch. The tune bench's skew row, which reads that zero crossing, therefore shows tens of picoseconds at ff while the window centres are a few picoseconds apart. This is the same cause as the low spectral peak below. The skew rows stay pending.
 
