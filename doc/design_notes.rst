@@ -83,6 +83,17 @@ With 12.25 and 5 um (built) the model bench puts the two monocycles' centres wit
 
 At ff the DRV edges are only 40 to 47 ps against a 150 ps window, so OUT stays near zero between two separate lobes and its zero crossing wanders along that flat stretch. The tune bench's skew row, which reads that zero crossing, therefore shows tens of picoseconds at ff while the window centres are a few picoseconds apart. This is the same cause as the low spectral peak below. The skew rows stay pending.
 
+Mismatch samples fall below the band at ss_hot
+----------------------------------------------
+
+The shortest pulse at ss_hot is 201.4 ps at VCTRL = 0, so the nominal 210 ps setting lies only 0.075 V above the bottom of the range. The mismatch samples run at the nominal settings, and the window of a sample moves as a whole with the mismatch of the edge pair: sample 8 gives 185.5 and 186.0 ps there and sample 2 199.4 and 195.5 ps (``signoff sim signoff/lorimp.toml tune --corner ss_hot --samples 10``). At 185 ps the N pulse has lost part of its swing, so the polarity mismatch is 17.8% in sample 8 and 13.4% in sample 2, against 4.2 to 9.9% in the other eight. The N steering's trims set the balance against the spectral lines:
+
+#. 10 and 4.2 um. At most 8.7% over the samples at ss_hot and 6.7% at ff_hot, but 6.45 dB of line margin at tt and 0.38 dB at ss_hot.
+#. 12.25 and 4.5 um. The shortest N pulse at ss_hot came to 210.2 ps, past duration_short.
+#. 12.25 and 5 um (built). 12.65 dB of line margin at tt, and the polarity row missed in two samples at ss_hot.
+
+A sample needs about 25 ps of range under the nominal 210 ps setting, so the short end at ss_hot must come down to about 185 ps. That takes faster gates at ss, or a band placed with each die's own setting. polarity_match_mismatch stays pending with these figures.
+
 The edges of the fourth circuit
 -------------------------------
 
