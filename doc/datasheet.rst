@@ -296,6 +296,6 @@ A 32-pulse burst costs 1.05 times the settled 7.49 pJ a pulse, and the whole EN 
 Layout
 ------
 
-The drawn core is 130 by 65 um, in three rows, with the tunable and reference paths and the two drivers drawn alike. It is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (``signoff run signoff/tx_core.toml``). The header, its decoupling, the shaper and the inductor are not drawn.
+The drawn core is 137 by 65 um, in three rows, with the tunable and reference paths and the two drivers drawn alike. It is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (``signoff run signoff/tx_core.toml``). The header, its decoupling, the shaper and the inductor are not drawn.
 
 .. image:: core_layout.png

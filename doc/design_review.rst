@@ -165,17 +165,17 @@ The plan was reviewed before design work started, against the specification alon
    * - E1
      - The output gates were symmetric. The NAND's rest-hold pfet was 70 um like its closing pfet and the NOR's rest-hold nfet 22 um like its closing nfet, so DRVN carried 140 um of pfet drain. At ss_hot the N pulse was a runt with an 18% precursor at VCTRL = 0, and at ss_cold it ran 35 to 55 ps longer than the P pulse at every VCTRL.
      - high
-     - Every output-gate device is sized for its job, and each second tuned stage for the gate input it drives. The rest-hold devices are 14 um (NOR) and 24 um (NAND), each the smallest that holds the falling CLK edge near 5% of the peak at ss. Both polarities are full at VCTRL = 0 at ss_cold and ss_hot (design notes).
+     - Every output-gate device is sized for its job, and each second tuned stage for the gate input it drives. The rest-hold devices are 14 um (NOR) and 24 um (NAND), each the smallest that holds the falling CLK edge near 5% of the peak at ss. Both polarities give a pulse of the right sign at VCTRL = 0 at every corner, and the shortest pulse is 187.7 ps at ss_cold and 201.4 ps at ss_hot, although DRV swings only 60 to 75% of VDD there (design notes).
      - Tune bench at ss_cold and ss_hot (rows duration_short, polarity_match), edge bench at the four outer corners.
    * - E2
      - The 8 pJ target was read as the limit on the output gate, while the probes showed that the balance between the polarities, not the gate's size, set the short end at ss.
      - high
-     - The gates were balanced first and sized second. The result costs more than 8 pJ, and the charge found elsewhere in the core is recorded with both figures in the design notes.
+     - The gates were balanced first and sized second. The result costs 8.7 pJ against the 8 pJ target, and the attempts to find the charge elsewhere in the core are recorded with both figures in the design notes.
      - Rows energy and energy_budget, ``make sizes``, split by rail in the design notes.
    * - E3
      - The long end at ff_hot was 261.4 ps at VCTRL = VDD, with no margin.
      - medium
-     - More tuned capacitance in the delay cell, which costs little energy.
+     - More tuned capacitance in the delay cell (12.6 um2 behind four 0.7 um switches), which costs little energy. The longest pulse is 313.4 ps at ff_hot and 308.0 ps at ff_cold.
      - Row duration_long at ff_hot.
    * - E4
      - The native tuning switches were drawn at 3, 6 and 2.75 um, widths that the kit's standard ngspice library does not bin, so a user of that library could not simulate the IP.
