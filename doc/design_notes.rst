@@ -97,7 +97,7 @@ A sample needs about 25 ps of range under the nominal 210 ps setting, so the sho
 The edges of the fourth circuit
 -------------------------------
 
-``make edges CORNER=...`` (``signoff sim signoff/lorimp.toml edges``) was run at the five corners on the extracted core. At VCTRL = 0 the bench ends in a failure at every corner, because neither DRV reaches 90% of its rail there (60 to 89%), so it prints no 10-90% DRV edge at that setting. Its figures were read from each run's ``post.log``.
+``make edges CORNER=...`` (``signoff sim signoff/lorimp.toml edges``) was run at the five corners on the extracted core of the built circuit, one corner at a time. At VCTRL = 0 the bench ends in a failure at every corner, because neither DRV reaches 90% of its rail there (61 to 87%), so it prints no 10-90% DRV edge at that setting. Its figures were read from each run's ``post.log``.
 
 .. list-table::
    :header-rows: 1
@@ -109,65 +109,65 @@ The edges of the fourth circuit
      - ff_cold
      - ff_hot
    * - X, Y edges (ps), VCTRL 0
-     - 71 / 93
-     - 71 / 100
-     - 97 / 122
-     - 49 / 70
-     - 73 / 81
+     - 73 / 94
+     - 72 / 101
+     - 99 / 124
+     - 50 / 71
+     - 75 / 82
    * - XP, YP edges (ps), VCTRL 0
-     - 59 / 92
-     - 63 / 134
-     - 83 / 119
-     - 43 / 74
-     - 57 / 79
+     - 59 / 93
+     - 63 / 136
+     - 84 / 120
+     - 43 / 75
+     - 58 / 80
    * - XN, YN edges (ps), VCTRL 0
-     - 128 / 79
-     - 177 / 86
-     - 169 / 105
-     - 97 / 57
-     - 108 / 79
+     - 115 / 71
+     - 159 / 78
+     - 152 / 94
+     - 88 / 55
+     - 100 / 77
    * - P gate XG, YG edges (ps), VCTRL 0
-     - 68 / 86
+     - 69 / 86
      - 74 / 107
      - 91 / 110
      - 49 / 66
      - 70 / 80
    * - N gate XG, YG edges (ps), VCTRL 0
-     - 96 / 71
-     - 109 / 75
-     - 114 / 97
-     - 74 / 54
-     - 88 / 73
+     - 94 / 71
+     - 110 / 75
+     - 112 / 97
+     - 72 / 54
+     - 86 / 73
    * - Former, P and N windows (ps), VCTRL 0
-     - 31 / 68 / 60
-     - 51 / 104 / 68
-     - 43 / 92 / 83
-     - 26 / 50 / 39
-     - 22 / 51 / 60
+     - 31 / 68 / 58
+     - 51 / 104 / 69
+     - 42 / 91 / 80
+     - 26 / 50 / 37
+     - 22 / 51 / 57
    * - DRVP, DRVN swing (mV), VCTRL 0
-     - 1413 / 1474
-     - 1145 / 968
-     - 1215 / 1152
-     - 1576 / 1790
-     - 1588 / 1763
+     - 1409 / 1422
+     - 1135 / 991
+     - 1211 / 1115
+     - 1576 / 1727
+     - 1583 / 1731
    * - Precursor P, N (%), VCTRL 0
-     - 4.2 / 6.6
-     - 8.2 / 8.4
-     - 4.6 / 7.3
-     - 4.0 / 5.9
+     - 4.2 / 6.8
+     - 8.3 / 8.3
+     - 4.6 / 7.4
+     - 4.0 / 6.0
      - 3.2 / 6.0
    * - OUT after the falling CLK edge, P, N (%), VCTRL 0
-     - 3.6 / 3.9
-     - 4.0 / 6.5
-     - 4.3 / 4.3
+     - 3.6 / 4.0
+     - 4.1 / 6.4
+     - 4.3 / 4.4
      - 2.8 / 3.6
      - 2.1 / 3.4
    * - Former, P and N windows (ps), VCTRL = VDD
-     - 263 / 293 / 286
-     - 496 / 534 / 493
-     - 361 / 403 / 389
-     - 214 / 232 / 224
-     - 182 / 205 / 219
+     - 263 / 293 / 284
+     - 496 / 533 / 495
+     - 361 / 403 / 387
+     - 214 / 231 / 222
+     - 181 / 205 / 217
    * - DRVP rise, fall (ps), VCTRL = VDD
      - 71 / 52
      - 98 / 56
@@ -181,19 +181,31 @@ The edges of the fourth circuit
      - 37 / 42
      - 49 / 48
    * - DRVP rise against DRVN fall, DRVP fall against DRVN rise (%), VCTRL = VDD
-     - 26.1 / 9.0
-     - 33.6 / 29.7
+     - 26.1 / 9.1
+     - 33.7 / 29.6
      - 22.9 / 9.2
-     - 31.4 / 12.2
-     - 17.5 / 11.6
+     - 31.4 / 12.3
+     - 17.6 / 11.6
    * - Precursor P, N (%), VCTRL = VDD
      - 3.0 / 5.1
      - 5.3 / 4.3
      - 3.3 / 5.0
      - 2.7 / 4.9
-     - 3.1 / 5.1
+     - 3.0 / 5.1
+   * - OUT after the falling CLK edge, P, N (%), VCTRL = VDD
+     - 2.8 / 2.5
+     - 2.6 / 4.7
+     - 3.4 / 2.8
+     - 2.0 / 2.5
+     - 2.1 / 2.6
+   * - Edges of the four gate inputs, largest (ps), VCTRL = VDD
+     - 147
+     - 198
+     - 194
+     - 114
+     - 124
 
-The XN rise is the slowest edge of the path (128 ps at tt, 177 ps at ss_cold), because the N steering's switching pfet was cut to 10 um to bring the two pulses' zero crossings together (the entry above on the skew). Y, YP and the gate inputs also miss the 75 ps budget at tt and 100 ps at ss_cold in places, and the former's window at VCTRL = 0 grows 1.64 times from tt to ss_cold, against 1.5. DRVP's rise stays 17 to 34% slower than DRVN's fall at VCTRL = VDD, because the stacked pfets of the NOR carry its rise and the stacked nfets of the NAND its fall, and their ratio moves from 0.23 at ss_cold to 0.53 at ff_hot. These budgets stand in ``signoff/pending``.
+The XN rise is the slowest edge of the path (115 ps at tt, 159 ps at ss_cold), because the N steering's switching pfet was cut from 18 to 12.25 um to bring the two pulses' zero crossings together (the entry above on the skew). Y, YP and the gate inputs also miss the 75 ps budget at tt and 100 ps at ss_cold in places, and the former's window at VCTRL = 0 grows 1.64 times from tt to ss_cold, against 1.5. DRVP's rise stays 18 to 34% slower than DRVN's fall at VCTRL = VDD, because the stacked pfets of the NOR carry its rise and the stacked nfets of the NAND its fall, and their ratio moves from 0.23 at ss_cold to 0.53 at ff_hot. These budgets stand in ``signoff/pending``.
 
 The long end had no margin at ff_hot
 ------------------------------------
@@ -220,6 +232,8 @@ The job-sized gates cost charge: the energy bench gives 8.66 pJ at tt on the ext
 #. The NOR's rail pfet at 100 um in place of 130 um. It saved YG charge, but the P pulse at ss_cold was a runt up to 0.1 V with a 10.6% precursor (chain), which loses duration_short.
 #. The N steering's switching pfet from 18 to 10 um and its YN pull-down from 7 to 4.2 um, which the skew needed anyway and which take gate charge off XD and YD.
 #. A smaller tuned capacitor in the delay cell (13 to 12.6 um2) for the long end.
+
+On the built circuit the energy bench gives 8.74 pJ (``signoff sim signoff/lorimp.toml energy --corner tt``, extracted core). ``make sizes`` on the same extraction sums 7.78 pJ, of which 1.46 pJ is the extracted wiring of the switched nodes (0.56 pJ common, 0.49 pJ in the P path and 0.41 pJ in the N path, each branch weighted by how often it fires). The largest wiring terms are the stack's middle node of the NOR (45 fF) and the four routes from the modulator to the drivers (37 to 41 fF each). The other 0.96 pJ is crowbar current through the slow gate inputs and the stacks' inner nodes, which the sum leaves out. The wiring of the five select nets, which move with DATA at every pulse on this bench's alternating data, carries 0.17 pJ of the 1.46 pJ (extracted capacitance of each net times VDD squared and the share of pulses that move it, a sum not kept in the project). None of these terms alone holds the 0.74 pJ that the budget needs, and the largest ones are the gate inputs that the short end at ss needs.
 
 The specification's energy row (12 pJ) is met. energy_budget stays pending with its figure, because every row of the specification that the gates hold comes first.
 
@@ -493,7 +507,7 @@ The model first fitted a, A and t0 of the monocycle to the shaped driver pulse b
 Block bench figures
 -------------------
 
-Each block bench runs one block with its next stage as load, on the schematic at tt (``make design CORNER=tt``, run on the third circuit before the Y pull-down went from 5 to 1 um; the output_driver bench was run again after it). The drawn blocks carry no wire-load estimates, so these figures are faster than the extracted core's. Budgets come from the block table of the plan.
+Each block bench runs one block with its next stage as load, on the schematic at tt (``make design CORNER=tt``, run on the fourth circuit; the make target stops at the output_driver bench's failure, so the last three benches were run one by one with ``python3 -m lorimp.run_deck benches/design/NAME.sp --corner tt``). The drawn blocks carry no wire-load estimates, so these figures are faster than the extracted core's. Budgets come from the block table of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -502,20 +516,20 @@ Each block bench runs one block with its next stage as load, on the schematic at
      - Figures at tt
      - Budget
    * - delay_cell
-     - Delta from 0 to 111 ps over 13 VCTRL settings, smallest step 2.7 ps. VCTRL kickback 5.1 mV through 10 kohm with 9 pF of decoupling.
+     - Delta from 0 to 144.7 ps over 13 VCTRL settings, smallest step 2.6 ps. VCTRL kickback 6.5 mV through 10 kohm with 9 pF of decoupling.
      - kickback over 5 mV
    * - impulse_former
-     - W from 29 to 192 ps, X and Y edges up to 60 ps. On the falling CLK edge Y falls at least 29.6 ps after X rises.
+     - W from 17.8 to 223.5 ps, X and Y edges up to 54.7 ps. On the falling CLK edge Y falls at least 113.7 ps after X rises.
      - met
    * - bpsk_modulator
-     - Skew between the branches up to 15.0 ps on this bench's load, because the steering is trimmed for the whole chain on the extracted core. OUT moves up to 9.1 mV when DATA changes in the high half of the clock.
+     - Skew between the branches up to 15.5 ps on this bench's load, because the steering is trimmed for the whole chain on the extracted core. OUT moves up to 8.9 mV when DATA changes in the high half of the clock.
      - skew over 1 ps, movement over 5 mV
    * - output_driver
-     - Duration 116 to 318 ps, at least 132 mV peak to peak. Up to VCTRL = 0.9 V the DRV edges of at least one driver do not reach 90% of the supply, so 9 edge measures find no edge there. Where the edges are full, DRVP's rise and DRVN's fall differ by 19 to 23%, DRVP's fall and DRVN's rise by 1.5 to 5.6%. Falling-edge order at least 102 ps. At most 3.0 pJ a pulse in the drivers.
+     - Duration 123.7 to 360.7 ps, at least 271 mV peak to peak. At VCTRL = 0, 0.225 and 0.45 V the DRV edges of at least one driver do not reach 90% of the supply, so 5 window measures find no edge there and the bench ends in a failure. Where the edges are full, DRVP's rise and DRVN's fall differ by 23.9 to 30.8%, DRVP's fall and DRVN's rise by 0.8 to 5.4%. Falling-edge order at least 141.4 ps. At most 3.56 pJ a pulse in the drivers.
      - edge match over 5%, runts at the bottom of VCTRL
    * - pulse_shaper
-     - Third lobe at most 2.2% of peak at both ends of the band.
+     - Third lobe at most 2.3% of peak at both ends of the band.
      - met
    * - power_header
-     - Rails within 1% 8.4 ns after EN, droop 2.4% through the switch alone, 10.6 pJ for a whole EN cycle with the bench's stand-in core.
+     - Rails within 1% 8.0 ns after EN, droop 2.4% through the switch alone, 10.7 pJ for a whole EN cycle with the bench's stand-in core, rails rising at 0.41 V/ns at most.
      - met

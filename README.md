@@ -22,7 +22,7 @@ Each driver path passes two VCTRL-tuned stages of the delay cell's kind, one on 
 
 The decoupling sits on VDD ahead of the header, so a wake charges only the core's own capacitance. Small soft-start switches fill the empty rails over a few nanoseconds, and the main switches, sized so that their on-resistance alone holds each rail within 3% during a pulse, follow at a rate set by a poly resistor, so no rail rises faster than 1 V/ns. A small replica of the switches then finishes pulling their gate down.
 
-The drawn core (receiver, delay cells, impulse former, modulator and both drivers) is 136 by 65 um. The shaper, the header and the decoupling stay outside it.
+The drawn core (receiver, delay cells, impulse former, modulator and both drivers) is 137 by 65 um. The shaper, the header and the decoupling stay outside it.
 
 ![Core layout](doc/core_layout.png)
 
