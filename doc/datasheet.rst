@@ -232,11 +232,11 @@ The line margin is set by the difference between the two polarities. At tt the s
 Pulse and spectrum
 ------------------
 
-At tt and the 235 ps setting the extracted core gives the two monocycles below (``make pulse``).
+At tt and the 235 ps setting (VCTRL = 0.71 V) the extracted core gives the two monocycles below (``make pulse``): 236.4 and 233.1 ps, 298.7 and 309.6 mV peak to peak, spectral peaks of 3.28 and 3.45 GHz.
 
 .. image:: monocycle.png
 
-The model predicts the spectrum of a PRBS-15 BPSK train at 10 MHz at full amplitude. The plot shows the continuum and the discrete 10 MHz lines in 1 MHz against the indoor UWB emission limits of FCC Part 15 Subpart F, section 15.517, for a 0 dBi antenna (``python3 -m lorimp.spectrum``, tt, the extracted core at VCTRL = 0.77 V, the 235 ps setting of the record before its last renewal). In the band the continuum peaks at -70.6 dBm in 1 MHz at 3.99 GHz, about 29 dB under the -41.3 dBm limit, so you can raise the pulse rate or the gain of the antenna. From 1.52 to 1.60 GHz the continuum exceeds the -75.3 dBm limit by up to 0.4 dB, so you need at least 1 dB of roll-off there from the antenna or a filter. The lines of this nominal pulse lie 11.8 dB under the continuum, and the mismatch samples bring them closer (see the table above).
+The model predicts the spectrum of a PRBS-15 BPSK train at 10 MHz at full amplitude. The plot shows the continuum and the discrete 10 MHz lines in 1 MHz against the indoor UWB emission limits of FCC Part 15 Subpart F, section 15.517, for a 0 dBi antenna (``python3 -m lorimp.spectrum``, tt, the extracted core at VCTRL = 0.71 V, the recorded 235 ps setting). In the band the continuum peaks at -69.8 dBm in 1 MHz at 3.77 GHz, about 28 dB under the -41.3 dBm limit, so you can raise the pulse rate or the gain of the antenna. From 1.30 to 1.60 GHz the continuum exceeds the -75.3 dBm limit by up to 1.6 dB, so you need at least 2 dB of roll-off there from the antenna or a filter. The lines of this nominal pulse lie 22.4 dB under the continuum, and the mismatch samples and the corners bring them closer (see the table above).
 
 .. image:: spectrum.png
 
@@ -254,7 +254,7 @@ Each DRV waveform is passed through the transfer function. Then a and A are fitt
 Energy in bursts
 ----------------
 
-The figure that matters for a duty-cycled radio is the energy per pulse when EN wakes the core just before each burst. The decoupling sits on VDD ahead of the header, so a wake charges only the core's own capacitance and the header switches' gates, and the burst bench integrates the supply current over the whole EN cycle, from EN's rise through its fall. Each burst starts from empty rails with EN raised 20 ns before the first edge (``python3 -m lorimp.burst``, tt, extracted core, VCTRL = 0.77 V, every length simulated whole).
+The figure that matters for a duty-cycled radio is the energy per pulse when EN wakes the core just before each burst. The decoupling sits on VDD ahead of the header, so a wake charges only the core's own capacitance and the header switches' gates, and the burst bench integrates the supply current over the whole EN cycle, from EN's rise through its fall. Each burst starts from empty rails with EN raised 20 ns before the first edge (``python3 -m lorimp.burst``, tt, extracted core, VCTRL = 0.71 V, the recorded 235 ps setting, every length simulated whole).
 
 .. image:: energy_burst.png
 
@@ -267,31 +267,31 @@ The figure that matters for a duty-cycled radio is the energy per pulse when EN 
      - Energy per pulse
      - Against settled
    * - 1
-     - 19.5 pJ
-     - 19.50 pJ
-     - 2.60
+     - 21.1 pJ
+     - 21.11 pJ
+     - 2.51
    * - 2
-     - 27.0 pJ
-     - 13.51 pJ
-     - 1.80
+     - 29.2 pJ
+     - 14.60 pJ
+     - 1.74
    * - 4
-     - 42.0 pJ
-     - 10.50 pJ
-     - 1.40
+     - 46.0 pJ
+     - 11.50 pJ
+     - 1.37
    * - 8
-     - 72.0 pJ
-     - 9.00 pJ
-     - 1.20
+     - 79.6 pJ
+     - 9.95 pJ
+     - 1.19
    * - 16
-     - 131.9 pJ
-     - 8.25 pJ
-     - 1.10
+     - 146.8 pJ
+     - 9.17 pJ
+     - 1.09
    * - 32
-     - 251.8 pJ
-     - 7.87 pJ
+     - 281.2 pJ
+     - 8.79 pJ
      - 1.05
 
-A 32-pulse burst costs 1.05 times the settled 7.49 pJ a pulse, and the whole EN cycle adds about 12 pJ to a burst. Because the rails hold no charge through a sleep, the length of the sleep does not change these figures, apart from the standby current of 0.156 uA at ff_hot.
+A 32-pulse burst costs 1.05 times the settled 8.40 pJ a pulse at this setting, and the whole EN cycle adds about 12.4 pJ to a burst. Because the rails hold no charge through a sleep, the length of the sleep does not change these figures, apart from the standby current.
 
 Layout
 ------

@@ -60,7 +60,7 @@ In that run the model bench did not finish within its 20 minutes at ss_cold and 
 
 The drawn core is DRC-clean in KLayout's and Magic's rules and matches its schematic in Magic and netgen (`signoff run signoff/tx_core.toml`). The rows for spectral peak, band reach, width difference, skew, the energy budget and the model's imbalance at typical are the project's own.
 
-At tt a 235 ps monocycle of each polarity comes out as below (`make pulse`, the extracted core at VCTRL = 0.85 V: 234.5 and 234.8 ps, 293.9 and 299.8 mV, spectral peaks of 3.49 and 3.70 GHz).
+At tt a 235 ps monocycle of each polarity comes out as below (`make pulse`, the extracted core at VCTRL = 0.71 V: 236.4 and 233.1 ps, 298.7 and 309.6 mV, spectral peaks of 3.28 and 3.45 GHz).
 
 ![Monocycle at tt](doc/monocycle.png)
 
@@ -68,7 +68,7 @@ The circuit meets every transistor row at tt except the spectral peak of the 260
 
 ## Model
 
-`lorimp/model.py` describes each polarity as the monocycle y(t) = -2a²A(t - t0)exp(-a²(t - t0)²), whose duration is 3.91/a. The model bench (`python3 -m lorimp.benches.model`) takes each driver's DRV waveform from a transient of the extracted core, at the three band settings and in ten fixed-seed mismatch samples at the middle one, passes it through the shaper's transfer function from an AC run of the shaper, and fits a, A and t0 to the duration, peak-to-peak and outer 10% crossings of the result. It adds the jitter estimate, sums a PRBS-15 BPSK train at 10 MHz exactly at every 10 MHz line from 3.1 to 5 GHz and at eight continuum frequencies beside each, and reports the worst line margin in 1 MHz. It also simulates the transistor pulse at the same VCTRL and reports the difference in duration. The burst bench (`make burst`) integrates the supply current of a burst from empty rails over the whole EN cycle, and `signoff run` leaves it out because no row uses it. At tt a 32-pulse burst costs 7.87 pJ a pulse, 1.05 times the settled 7.49 pJ, and a single pulse 19.5 pJ (extracted core, `python3 -m lorimp.burst`).
+`lorimp/model.py` describes each polarity as the monocycle y(t) = -2a²A(t - t0)exp(-a²(t - t0)²), whose duration is 3.91/a. The model bench (`python3 -m lorimp.benches.model`) takes each driver's DRV waveform from a transient of the extracted core, at the three band settings and in ten fixed-seed mismatch samples at the middle one, passes it through the shaper's transfer function from an AC run of the shaper, and fits a, A and t0 to the duration, peak-to-peak and outer 10% crossings of the result. It adds the jitter estimate, sums a PRBS-15 BPSK train at 10 MHz exactly at every 10 MHz line from 3.1 to 5 GHz and at eight continuum frequencies beside each, and reports the worst line margin in 1 MHz. It also simulates the transistor pulse at the same VCTRL and reports the difference in duration. The burst bench (`make burst`) integrates the supply current of a burst from empty rails over the whole EN cycle, and `signoff run` leaves it out because no row uses it. At tt and the 235 ps setting a 32-pulse burst costs 8.79 pJ a pulse, 1.05 times the settled 8.40 pJ, and a single pulse 21.1 pJ (extracted core, `python3 -m lorimp.burst`).
 
 ## Set-up and use
 
