@@ -180,12 +180,12 @@ The plan was reviewed before design work started, against the specification alon
    * - E4
      - The native tuning switches were drawn at 3, 6 and 2.75 um, widths that the kit's standard ngspice library does not bin, so a user of that library could not simulate the IP.
      - medium
-     - Every native switch is 1, 4 or 10 um at l = 0.5 um, one instance each.
+     - Every native switch is 0.7, 1, 4 or 10 um at l = 0.5 um, one instance each.
      - ``make kit-library``, one bench deck through the kit's standard library at tt (design notes).
    * - E5
      - CI took 94 minutes on 8 cores, mostly the model bench stepping VCTRL past runts at ss.
      - medium
-     - Every bench does a fixed amount of work (F4).
+     - Every bench does a fixed amount of work (F4). That alone left a clean-clone run past 46 minutes, because every finger of the extracted core was a device of its own, so signoff now simulates the extracted core with its parallel identical fingers merged, with the KLU solver.
      - CI time in the design notes, with the longest benches named.
    * - E6
      - At the recorded 235 ps setting at ss_cold every P pulse carried a leading lobe at 10.0% of its peak, so its polarity and duration flipped from edge to edge.

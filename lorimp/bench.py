@@ -8,7 +8,7 @@ from pathlib import Path
 
 from lorimp.corners import ROOT, corners, header
 
-GRID_STEP = 5e-12
+GRID_STEP = 7.5e-12
 GRID_SPAN = (0.2e-9, 3e-9)
 FIRST_EDGE = 50e-9
 PERIOD = 100e-9
@@ -98,7 +98,9 @@ class Sample(Setting):
             text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             text, switched = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$",
                                      ".param MC_MM_SWITCH=1", text)
-            text, seeded = re.subn(r"(?im)^\.option\s+seed\s*=\s*\d+\s*$", f".option seed={self.seed}", text)
+            # the seed line also carries the [spice] options, such as klu, which stay
+            text, seeded = re.subn(r"(?im)^\.option\s+seed\s*=\s*\d+(\s.*)?$",
+                                   lambda line: f".option seed={self.seed}{line.group(1) or ''}", text)
             if switched != 1 or seeded != 1:
                 raise SimulationError("the corner header has no mismatch switch or seed line to set")
         else:
@@ -109,14 +111,16 @@ class Sample(Setting):
 
 
 def grid_lines(edges=None, span=GRID_SPAN):
-    """A source whose breakpoints place a time point every 5 ps after each rising CLK edge.
+    """A source whose breakpoints place a time point every 7.5 ps after each rising CLK edge.
 
     With edges given, the points follow those edges only; otherwise they repeat every
     clock period.
     """
     # The truncation error control leaves up to 16 ps between the saved points on the
     # slow tail of a long pulse at ss, and the measurements refuse more than 5 ps.
-    # PWL breakpoints force the points.
+    # PWL breakpoints force the points. ngspice cuts its step after each breakpoint, so
+    # breakpoints 7.5 ps apart left the saved points at most 4.2 ps apart at tt; at 5 ps
+    # they gave twice the points for the same figures (design notes).
     count = round((span[1] - span[0]) / GRID_STEP)
     points = ["0 0"]
     for edge in (edges or [FIRST_EDGE]):

@@ -240,3 +240,32 @@ def test_model_runs_every_job_before_it_fails(tmp_path, monkeypatch):
     assert model_bench.main() != 0
     assert sorted(ran) == sorted([("nominal_1", 0.6828), ("nominal_2", 0.85), ("nominal_3", 1.0107),
                                   ("sample_1", 0.85), ("sample_2", 0.85), ("sample_3", 0.85)])
+
+
+# mismatch header of a sample under signoff
+def signoff_header(monkeypatch, tmp_path, seed_line):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.param MC_MM_SWITCH=0\n{seed_line}\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+
+
+def test_sample_header_keeps_the_options_of_the_seed_line(tmp_path, monkeypatch):
+    print("setting a sample's seed on a header whose seed line carries klu")
+    signoff_header(monkeypatch, tmp_path, ".option seed=1 klu")
+    sample = bench.Sample(bench.Setting(), 4)
+    sample.preamble()
+    text = (sample.folder / "header.spice").read_text()
+    assert ".option seed=4 klu" in text.splitlines()
+    assert ".param MC_MM_SWITCH=1" in text.splitlines()
+
+
+def test_sample_header_without_a_seed_line_fails(tmp_path, monkeypatch):
+    print("setting a sample's seed on a header that has none")
+    signoff_header(monkeypatch, tmp_path, ".option klu")
+    with pytest.raises(SimulationError):
+        bench.Sample(bench.Setting(), 4).preamble()

@@ -81,7 +81,7 @@ make pulse     # installs the Python packages, draws and extracts the core, simu
 make test      # installs the Python packages, runs the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make tune CORNER=ss_cold` (likewise bpsk, energy, wake, standby, jitter, model, burst and edges) runs one bench at one corner through `signoff sim`. `make edges` prints the 10-90% edges and half-swing times of the pulse path, both windows, the DRV swings and edges, the precursor ahead of each pulse and OUT's excursion on the falling CLK edge at VCTRL = 0 and VDD, and it fails where a DRV pulse does not reach 90% of its rail, and `python3 -m lorimp.burst --extracted build/extracted/tx_core.spice` gives the energy per pulse against burst length. `make band` renews the VCTRL settings of 210, 235 and 260 ps that the mismatch samples and the model use, and `make plots` remakes the plots of `doc/datasheet.rst` from the extracted core and the model (about 25 minutes). `make design CORNER=tt` runs the block design benches in `benches/design/` on the schematic, `make crossings` runs them at the crossings of the ranges and writes `doc/crossings.rst`, and `make tables` builds the device, gm/ID, inverter and capacitance tables that `lorimp/sizing.py` sizes from. `make layout` writes the core's GDS into `build/layout/`, and `make layout-png` redraws `doc/core_layout.png`. `make supply` gives the duration's supply sensitivity at tt, and `make kit-library` runs the energy bench on the schematic through the PDK's own `sky130.lib.spice`, which a user of that library would simulate with.
+`make tune CORNER=ss_cold` (likewise bpsk, energy, wake, standby, jitter, model, burst and edges) runs one bench at one corner through `signoff sim`. `make edges` prints the 10-90% edges and half-swing times of the pulse path, both windows, the DRV swings and edges, the precursor ahead of each pulse and OUT's excursion on the falling CLK edge at VCTRL = 0 and VDD, and it fails where a DRV pulse does not reach 90% of its rail, and `python3 -m lorimp.burst --extracted build/extracted/tx_core.spice` gives the energy per pulse against burst length. `make band` renews the VCTRL settings of 210, 235 and 260 ps that the mismatch samples and the model use, and `make plots` remakes the plots of `doc/datasheet.rst` from the extracted core and the model (about 25 minutes). `make design CORNER=tt` runs the block design benches in `benches/design/` on the schematic, `make crossings` runs them at the crossings of the ranges and writes `doc/crossings.rst`, and `make tables` builds the device, gm/ID, inverter and capacitance tables that `lorimp/sizing.py` sizes from. `make layout` writes the core's GDS into `build/layout/`, and `make layout-png` redraws `doc/core_layout.png`. `make netlist` extracts the drawn core with Magic (`signoff extract`) into `build/extracted/tx_core.spice` and writes `build/extracted/tx_core_merged.spice`, the same netlist with each set of parallel identical fingers as one device with `m` and `mult` (`lorimp/merge.py`), which every signoff row simulates. `make supply` gives the duration's supply sensitivity at tt, and `make kit-library` runs the energy bench on the schematic through the PDK's own `sky130.lib.spice`, which a user of that library would simulate with.
 
 ## Ports
 
@@ -101,7 +101,7 @@ make test      # installs the Python packages, runs the unit tests, then signoff
 | spice/ | one subcircuit a block, `tx_core.spice` (the drawn core) and `lorimp_tx.spice` (the IP) |
 | layout/ | `core.py`, the gdstk script that draws the core, and `png.py`, which pictures it |
 | benches/ | row benches, the core bench and, in `design/`, the block design benches |
-| lorimp/ | pulse measurements, the model, sizing tables, bench scripts, crossing runs and plot scripts |
+| lorimp/ | pulse measurements, the model, sizing tables, bench scripts, crossing runs, plot scripts and the merge of the extracted fingers |
 | signoff/ | the locked limits, the configurations and the pending list |
 | tests/ | measurement and bench tests, their trace cases and the planted faults |
 | doc/ | datasheet, design review, design notes, crossing runs and plots |
