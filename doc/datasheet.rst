@@ -88,7 +88,7 @@ The shunt inductor is not a kit device. The IP models it as 33 nH with 82.9 ohm 
 Setting the duration
 --------------------
 
-You set the duration with VCTRL. The corner moves the curve of duration against VCTRL, so you must find the setting for a wanted duration on each die, for example by measuring the spectrum. The settings that give 210, 235 and 260 ps on the nominal extracted core are recorded in ``lorimp/band_settings.toml`` (``make band``), interpolated from the tune bench's grid of 13 settings at each corner. The table gives them with the shortest and longest pulse of the worse polarity (``signoff sim signoff/lorimp.toml tune --samples 0``, one run a corner, extracted core).
+You set the duration with VCTRL. The corner moves the curve of duration against VCTRL, so you must find the setting for a wanted duration on each die, for example by measuring the spectrum. The settings that give 210, 235 and 260 ps on the nominal extracted core are recorded in ``lorimp/band_settings.toml`` (``make band``), interpolated from the tune bench's grid of 13 settings at each corner. The table gives the settings that the nominal tune bench interpolated in the clean-clone CI run, within 0.3 mV of the record, with the shortest and longest pulse of the worse polarity from the same run (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -101,37 +101,37 @@ You set the duration with VCTRL. The corner moves the curve of duration against 
      - Shortest pulse
      - Longest pulse
    * - tt (1.80 V, 27 C)
-     - 0.52 V
-     - 0.70 V
-     - 0.84 V
-     - 161 ps
+     - 0.53 V
+     - 0.71 V
+     - 0.85 V
+     - 158 ps
      - 398 ps
    * - ss_cold (1.62 V, -40 C)
      - 0.15 V
      - 0.26 V
      - 0.34 V
-     - 186 ps
-     - 638 ps
+     - 188 ps
+     - 637 ps
    * - ss_hot (1.62 V, 85 C)
-     - 0.06 V
-     - 0.23 V
-     - 0.37 V
-     - 204 ps
-     - 533 ps
+     - 0.08 V
+     - 0.24 V
+     - 0.38 V
+     - 201 ps
+     - 531 ps
    * - ff_cold (1.98 V, -40 C)
-     - 0.96 V
-     - 1.13 V
-     - 1.31 V
-     - 127 ps
+     - 0.98 V
+     - 1.14 V
+     - 1.32 V
+     - 124 ps
      - 308 ps
    * - ff_hot (1.98 V, 85 C)
-     - 0.90 V
-     - 1.12 V
-     - 1.33 V
-     - 149 ps
-     - 314 ps
+     - 0.91 V
+     - 1.13 V
+     - 1.35 V
+     - 147 ps
+     - 313 ps
 
-The shortest pulse comes at VCTRL = 0. At ss_hot the 210 ps setting lies 6 ps above it, so a die at that corner has little range below the band.
+The shortest pulse comes at VCTRL = 0. At ss_hot the 210 ps setting lies 0.075 V above it, so a die at that corner has little range below the band.
 
 The duration also moves with the supply. At tt and the 235 ps setting it changes by -5.4 ps for each 1% of VDD, from 266.3 ps at 1.71 V to 212.6 ps at 1.89 V as the mean of both polarities (``make supply``, extracted core), so the supply must be held as tightly as the duration, or VCTRL set against the supply that the die will see.
 
@@ -140,7 +140,7 @@ The duration also moves with the supply. At tt and the 235 ps setting it changes
 Electrical characteristics
 --------------------------
 
-Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corners. Rows marked *extracted* are transistor runs of the extracted core (C only) with the header and the shaper as schematics. Rows marked *model* come from the model below, whose parameters are taken from the extracted core's driver waveforms. Every figure comes from one clean-clone run of ``signoff run signoff/lorimp.toml`` on the circuit that this datasheet describes. The mismatch samples and the model ran at the band settings recorded before the last change of the circuit, a few picoseconds short of 210, 235 and 260 ps, and in that run the model did not finish at ss_cold and ss_hot, so its ss figures come from a separate run of the model bench with the renewed record.
+Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corners. Rows marked *extracted* are transistor runs of the extracted core (C only, its parallel fingers merged by ``make netlist``) with the header and the shaper as schematics. Rows marked *model* come from the model below, whose parameters are taken from the extracted core's driver waveforms. Every figure comes from one clean-clone run of ``.ci/run`` (``signoff run signoff/lorimp.toml``) on the circuit that this datasheet describes. The mismatch samples and the model ran at the band settings of ``lorimp/band_settings.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -153,43 +153,48 @@ Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corn
      - Source
    * - Shortest duration that VCTRL reaches
      - at most 210 ps
-     - 181 ps
-     - 267 ps (ss_cold), missed
+     - 158.1 ps
+     - 201.4 ps (ss_hot)
      - extracted
    * - Longest duration that VCTRL reaches
      - at least 260 ps
-     - 345 ps
-     - 261 ps (ff_hot)
+     - 397.7 ps
+     - 308.0 ps (ff_cold)
      - extracted
    * - Peak-to-peak into 50 ohm over the band
      - at least 100 mV
-     - 284 mV
-     - 158 mV (ss_hot)
+     - 295.2 mV
+     - 217.6 mV (ss_hot)
      - extracted
    * - Peak-to-peak difference between polarities
      - at most 10%
-     - 2.6%
-     - 27.7% (ss_hot), missed
+     - 3.7%
+     - 6.6% (ff_hot)
      - extracted
-   * - Same, ten mismatch samples
+   * - Same, ten mismatch samples a corner
      - at most 10%
-     - 14.1%, missed
-     - 30.9% (ss_hot), missed
+     - 3.3 to 4.0%
+     - 14.6% (ss_hot), missed in 3 of 50 samples
      - extracted
    * - Energy per pulse at 10 MHz, VCTRL = VDD
      - at most 12 pJ
-     - 7.87 pJ
+     - 8.74 pJ
      - tt only
      - extracted
    * - First pulse after EN, duration error
      - at most 10%
-     - 0.51%
-     - 2.97% (ss_cold)
+     - 0.49%
+     - 1.65% (ss_cold)
      - extracted
    * - First pulse after EN, amplitude error
      - at most 10%
      - 0.04%
-     - 0.51% (ss_hot)
+     - 0.15% (ss_cold)
+     - extracted
+   * - Fastest rail rise at a wake from empty rails
+     - at most 1 V/ns
+     - 0.46 V/ns
+     - 0.65 V/ns (ff_hot)
      - extracted
    * - Supply current with EN low, clock running
      - at most 1 uA
@@ -198,36 +203,46 @@ Each row gives the figure at tt (1.80 V, 27 C) and at the worst of the five corn
      - extracted
    * - Spectral lines under the continuum in 1 MHz, PRBS-15 BPSK, with mismatch
      - at least 10 dB
-     - 8.6 dB
-     - 2.7 dB (ss_hot, separate run), missed
+     - 13.9 dB
+     - 5.4 dB (ss_cold), missed at ss_cold, ss_hot and ff_hot
      - model
    * - Model duration against transistors
      - at most 8%
-     - 0.73%
-     - 0.94% (ss_hot, separate run)
+     - 0.49%
+     - 0.73% (ss_hot)
      - model
    * - Edge jitter added by the core, estimate from .noise
      - below 2 ps rms
-     - 0.40 ps
-     - 0.64 ps (ss_hot)
+     - 0.44 ps
+     - 0.69 ps (ss_hot)
      - schematic stages
    * - Spectral peak of the 210 to 260 ps pulses
      - 3.1 to 5 GHz
-     - 3.06 to 4.27 GHz
-     - 2.83 GHz (ff_cold), missed
+     - 2.90 to 4.05 GHz
+     - 2.65 GHz (ff_cold), missed
+     - extracted
+   * - Width difference between polarities
+     - at most 1.5 ps
+     - 4.45 ps
+     - 12.03 ps (ss_hot), missed
+     - extracted
+   * - Skew between polarities
+     - at most 1.5 ps
+     - 10.58 ps
+     - 46.28 ps (ff_cold), missed
      - extracted
    * - Width difference between polarities, with mismatch
      - at most 1.5 ps
-     - 9.2 ps
-     - 46.5 ps (ss_cold), missed
+     - 1.9 to 14.2 ps
+     - 29.8 ps (ss_hot), missed
      - extracted
    * - Skew between polarities, with mismatch
      - at most 1.5 ps
-     - 5.7 ps
-     - 33.1 ps (ff_cold), missed
+     - 6.4 to 18.4 ps
+     - 50.5 ps (ff_cold), missed
      - extracted
 
-The line margin is set by the difference between the two polarities. At tt the skew stays within 5.7 ps and the width difference within 9.2 ps over the ten mismatch samples, and the model puts the lines 8.6 dB under the continuum in the worst sample. At ss and ff the polarities differ more, because the stacked pfets of the P gate and the stacked nfets of the N gate shift against each other with the corner.
+The line margin is set by the difference between the two polarities. At tt the skew stays within 18.4 ps and the width difference within 14.2 ps over the ten mismatch samples, and the model puts the lines 13.9 dB under the continuum in the worst sample. At ss and ff_hot the polarities differ more, because the stacked pfets of the P gate and the stacked nfets of the N gate shift against each other with the corner and the temperature.
 
 Pulse and spectrum
 ------------------

@@ -45,7 +45,7 @@ So W_P - W_N moves by about 40 ps between ss_cold and ss_hot, while the gate inp
 The width_difference row (1.5 ps) stays pending with these figures. The polarities' amplitudes match within 0.8 to 6.5% at every corner.
 
 The opening pfet's overlap sets the precursor at ss_cold
--------------------------------------------------------
+--------------------------------------------------------
 
 Before the NOR's stack conducts, XG falls by a pfet threshold, and the opening pfet's gate overlap couples that fall into DRVP. At ss_cold the threshold is a large share of 1.62 V, so the dip ahead of the first lobe reached 10 to 13% of the peak, and the polarity of the lowest pulses read wrong. A wider opening pfet couples more, and a wider rail pfet adds drive without coupling. P pulse at ss_cold (chain, VCTRL 0.05 and 0.1 V):
 
@@ -81,6 +81,8 @@ The N driver's nfet stack opens its window about 8 ps sooner than the P driver's
 
 With 12.25 and 5 um (built) the model bench puts the two monocycles' centres within 3.3 ps of each other at tt, 4.6 ps at ss_hot and 8.4 ps at ss_cold on the nominal circuit, and the line margin is 12.65 dB at tt, 9.62 dB at ss_hot and 5.27 dB at ss_cold over the band settings and ten samples (``signoff sim signoff/lorimp.toml model --corner ...``). The N pulse sits early at cold and late at hot because of the gates' drift in the entry above, so spectral_lines stays pending at ss.
 
+Those model runs were made on Magic's netlist, one corner at a time, at tt, ss_hot and ss_cold only. In the clean-clone CI run on the merged netlist, whose samples are new draws, the line margin is 13.87 dB at tt, 15.42 dB at ff_cold, 7.80 dB at ss_hot, 6.37 dB at ff_hot and 5.40 dB at ss_cold. At ff_hot the row misses on the nominal circuit already: the model puts the N monocycle 7 to 9 ps ahead of the P monocycle with 6.5 to 6.8% more amplitude, for 7.83 to 8.65 dB at the three band settings (that run's ``model/ff_hot/command.log``). spectral_lines stays pending at ss_cold, ss_hot and ff_hot.
+
 At ff the DRV edges are only 40 to 47 ps against a 150 ps window, so OUT stays near zero between two separate lobes and its zero crossing wanders along that flat stretch. The tune bench's skew row, which reads that zero crossing, therefore shows tens of picoseconds at ff while the window centres are a few picoseconds apart. This is the same cause as the low spectral peak below. The skew rows stay pending.
 
 Mismatch samples fall below the band at ss_hot
@@ -91,6 +93,8 @@ The shortest pulse at ss_hot is 201.4 ps at VCTRL = 0, so the nominal 210 ps set
 #. 10 and 4.2 um. At most 8.7% over the samples at ss_hot and 6.7% at ff_hot, but 6.45 dB of line margin at tt and 0.38 dB at ss_hot.
 #. 12.25 and 4.5 um. The shortest N pulse at ss_hot came to 210.2 ps, past duration_short.
 #. 12.25 and 5 um (built). 12.65 dB of line margin at tt, and the polarity row missed in two samples at ss_hot.
+
+Those samples were drawn on Magic's netlist, one threshold offset for each finger. In the clean-clone CI run on the merged netlist (see the entry on CI time) the samples are new draws, and three miss: 14.6% and 13.0% in samples 9 and 7 at ss_hot and 13.6% in sample 7 at ss_cold, against 0.5 to 6.8% at the other corners. In each of them the N pulse runs 10 to 20 ps shorter than the P pulse at the 210 ps setting (200.3 against 219.8 ps in sample 9 at ss_hot, 195.0 against 207.7 ps in sample 7 at ss_cold), so it comes down to the nominal short end and loses swing, as in the runs above.
 
 A sample needs about 25 ps of range under the nominal 210 ps setting, so the short end at ss_hot must come down to about 185 ps. That takes faster gates at ss, or a band placed with each die's own setting. polarity_match_mismatch stays pending with these figures.
 
@@ -225,13 +229,15 @@ Unbinned widths stopped the PDK's own library
 The kit's standard ngspice library bins nfet_03v3_nvt at l = 0.5 um only at 0.42, 0.7, 1, 4 and 10 um, and pfet_01v8 up to 100 um, and stops on any other size with "could not find a valid modelname". Every native switch is now 0.7, 1, 4 or 10 um, one instance each, and the NOR's 130 um rail pfet is two parts. ``make kit-library`` runs the energy bench on the schematic at tt through ``sky130A/libs.tech/ngspice/sky130.lib.spice`` and gives 6.90 pJ. The two model sets differ in the native switch, which conducts later in the kit's library: at tt and VCTRL = VDD the delay cell's delta is about 102 ps there against 140 ps with the project's models, so a user of the kit's library sees the band at a higher VCTRL.
 
 Every finger as a device took CI past 30 minutes
--------------------------------------------------
+------------------------------------------------
 
 Magic extracts each finger of a wide transistor as a device of its own, so the extracted core held 357 transistors, and every transient of the whole transmitter spent most of its time evaluating them. In a clean-clone run of ``.ci/run`` on 8 cores the nominal tune bench took 17 to 19 minutes a corner, each mismatch sample 2 to 5 minutes (175 s on average over 46 samples) and the bpsk bench about 14 minutes a corner. The run had spent 46 minutes and was still in the model bench when it was stopped, so it has no report.
 
 Two causes held the time. Fingers that share all four nets, the model, W, L and the diffusion of each side are one device several times over, and the header's schematic wrote its three switches and two capacitor arrays as 103 separate instances of 20 um fingers and 30 um squares. ``make netlist`` now writes Magic's netlist again with each such set as one instance with ``m = k``, which multiplies its current and charge, and ``mult = k``, which the kit's models use to scale the threshold mismatch as 1/sqrt(l*w*mult), as the kit's own schematic symbols do (``lorimp/merge.py``, 357 fingers as 204 devices). signoff simulates that netlist in every row (``extracted`` in ``signoff/lorimp.toml``), after matching it to the schematic, and DRC and LVS of the drawn core still run on the layout in ``signoff/tx_core.toml``. The header now writes each switch and array as one instance with ``m`` and ``mult`` in the same way, which left its design bench's figures the same to six digits (``python3 -m lorimp.run_deck benches/design/power_header.sp --corner tt``). Every ngspice run also uses the KLU solver. For a nominal run the merged netlist is the same circuit: the tune bench at tt took 5.0 minutes against 19.2 and gave the same figures within 0.12 ps of skew and 0.06 mV (``signoff sim signoff/lorimp.toml tune --corner tt --samples 0``), and the energy bench gave 8.7423 pJ in both (``signoff sim signoff/lorimp.toml energy --corner tt``), each run on the extracted core. On one tune setting KLU and the default Sparse solver agreed within 0.007 ps (a deck edited from the tune bench's, not kept). The second cause was the time-point grid. The PWL breakpoints every 5 ps that resolve each pulse make ngspice cut its step to a tenth after each one, so a measured window held about 0.9 ps per point, four times the grid. With breakpoints every 7.5 ps the saved points of one tune setting at tt (VCTRL = 0.75 V) lie at most 4.2 ps apart, under the 5 ps that ``lorimp/measure.py`` accepts, with 31% fewer points in the windows. Its figures moved by at most 0.03 ps in duration and zero crossing and 0.17 mV in amplitude against the 5 ps grid, and halving the grid to 2.5 ps moved them by 0.04 ps and 0.29 mV (decks edited from the tune bench's on the merged core, not kept).
 
 A mismatch sample draws one threshold offset for each merged set, with the spread of the set's mean, in place of one for each finger. That is the same distribution to first order, but each sample is a new draw, so the mismatch figures of this circuit moved from the run before the merge.
+
+With these three changes the clean-clone run of ``.ci/run`` (empty HOME, 8 cores) took 25.6 minutes (1534 s): the unit tests, the layout and the netlist under a minute, signoff's spec rows of ``signoff/lorimp.toml`` 19.8 minutes, its two planted faults 2.4 minutes, and ``signoff/tx_core.toml`` (DRC, LVS and the core bench) about 3 minutes. The longest single runs, read from the file times of that run's folders, were the model bench at ff_cold (6.5 minutes), the nominal tune bench at ss_cold and at tt (6.4 minutes each), the bpsk bench at ss_hot (5.0 minutes) and the jitter bench at ff_cold (4.8 minutes, where the operating point of each stage needs true gmin stepping). The 50 tune samples took 51 core-minutes, about a minute each, and every bench does the same work whether its settings pass or fail.
 
 The energy is over the 8 pJ budget
 ----------------------------------
