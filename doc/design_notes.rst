@@ -226,7 +226,7 @@ An nfet now follows EN into a 4.3 kohm poly resistor (res_high_po), so the gate 
 Unbinned widths stopped the PDK's own library
 ---------------------------------------------
 
-The kit's standard ngspice library bins nfet_03v3_nvt at l = 0.5 um only at 0.42, 0.7, 1, 4 and 10 um, and pfet_01v8 up to 100 um, and stops on any other size with "could not find a valid modelname". Every native switch is now 0.7, 1, 4 or 10 um, one instance each, and the NOR's 130 um rail pfet is two parts. ``make kit-library`` runs the energy bench on the schematic at tt through ``sky130A/libs.tech/ngspice/sky130.lib.spice`` and gives 6.90 pJ. The two model sets differ in the native switch, which conducts later in the kit's library: at tt and VCTRL = VDD the delay cell's delta is about 102 ps there against 140 ps with the project's models, so a user of the kit's library sees the band at a higher VCTRL.
+The kit's standard ngspice library bins nfet_03v3_nvt at l = 0.5 um only at 0.42, 0.7, 1, 4 and 10 um, and pfet_01v8 up to 100 um, and stops on any other size with "could not find a valid modelname". Every native switch is now 0.7, 1, 4 or 10 um, one instance each, and the NOR's 130 um rail pfet is two parts. ``make kit-library`` runs the energy bench on the schematic at tt through ``sky130A/libs.tech/ngspice/sky130.lib.spice`` and gives 6.92 pJ (run on the built circuit). The two model sets differ in the native switch, which conducts later in the kit's library: at tt and VCTRL = VDD the delay cell's delta is about 102 ps there against 140 ps with the project's models, so a user of the kit's library sees the band at a higher VCTRL.
 
 Every finger as a device took CI past 30 minutes
 ------------------------------------------------
