@@ -221,7 +221,7 @@ The header's hand-over snapped the rails at ff_cold
 
 The main switches' gate was pulled down by a stack gated by VDDP and VDDN, which grows stronger as the rails rise, so the hand-over fed itself. On the wake bench at ff_cold the soft-start switches brought the rails to about 1.0 to 1.3 V, and the rails then went from 1.26 to 1.96 V in about 0.7 ns as the gate passed 1 V, 1.36 V/ns at the fastest 100 ps (``signoff sim signoff/lorimp.toml wake --corner ff_cold``). DRVN follows VDDN up through its clamped NAND, and a faster ramp puts a lobe on OUT. A stronger soft-start, a resistor in series with the rail-gated stack, or resistors on the soft-start switches each kept the fast hand-over, missed the 15 ns settling at ss_cold, or raised the first rise above 1 V/ns. The rail-gated stack cannot stay, because at ss_cold the rails stall near 1.05 V, too close to the nfet threshold.
 
-An nfet now follows EN into a 4.3 kohm poly resistor (res_high_po), so the gate falls at a rate that the rails do not set. A resistor alone left a slow tail on the gate, and the first pulse at ss_cold came out 6.8% longer than the settled one, so a small replica of the switches latches once the gate is well past their threshold and a 4 um nfet empties the gate. The latch's reference is turned off once it trips, so it draws nothing while EN is high. The wake bench gives 0.67 V/ns at ff_cold and 0.45 V/ns at tt, the rails settle within 1% 12.6 ns after EN at ss_cold, and the standby current at ff_hot stays at 0.157 uA. These header runs were made on the third revision's drivers, before the last trims of the steering.
+An nfet now follows EN into a 4.3 kohm poly resistor (res_high_po), so the gate falls at a rate that the rails do not set. A resistor alone left a slow tail on the gate, and the first pulse at ss_cold came out 6.8% longer than the settled one, so a small replica of the switches latches once the gate is well past their threshold and a 4 um nfet empties the gate. The latch's reference is turned off once it trips, so it draws nothing while EN is high. The wake bench gives 0.67 V/ns at ff_cold and 0.45 V/ns at tt, the rails settle within 1% 12.6 ns after EN at ss_cold, and the standby current at ff_hot stays at 0.157 uA. These header runs were made on the third revision's drivers, before the last trims of the steering. On the built circuit, in the clean-clone CI run, the wake bench gives 0.64 V/ns at ff_cold and 0.65 V/ns at ff_hot, a first-pulse duration error of at most 1.65% (ss_cold), and the standby current at ff_hot is 0.156 uA.
 
 Unbinned widths stopped the PDK's own library
 ---------------------------------------------
@@ -237,7 +237,7 @@ Two causes held the time. Fingers that share all four nets, the model, W, L and 
 
 A mismatch sample draws one threshold offset for each merged set, with the spread of the set's mean, in place of one for each finger. That is the same distribution to first order, but each sample is a new draw, so the mismatch figures of this circuit moved from the run before the merge.
 
-With these three changes the clean-clone run of ``.ci/run`` (empty HOME, 8 cores) took 25.6 minutes (1534 s): the unit tests, the layout and the netlist under a minute, signoff's spec rows of ``signoff/lorimp.toml`` 19.8 minutes, its two planted faults 2.4 minutes, and ``signoff/tx_core.toml`` (DRC, LVS and the core bench) about 3 minutes. The longest single runs, read from the file times of that run's folders, were the model bench at ff_cold (6.5 minutes), the nominal tune bench at ss_cold and at tt (6.4 minutes each), the bpsk bench at ss_hot (5.0 minutes) and the jitter bench at ff_cold (4.8 minutes, where the operating point of each stage needs true gmin stepping). The 50 tune samples took 51 core-minutes, about a minute each, and every bench does the same work whether its settings pass or fail.
+With these three changes a clean-clone run of ``.ci/run`` (empty HOME, 8 cores) on this circuit and its benches took 24.2 minutes (1453 s): the unit tests, the layout and the netlist under a minute, signoff's spec rows of ``signoff/lorimp.toml`` 17.7 minutes, its two planted faults 2.9 minutes, and ``signoff/tx_core.toml`` (DRC, LVS and the core bench) about 3.5 minutes. An earlier run of the same code took 25.6 minutes and gave the same figures. The longest single runs, read from the file times of that run's folders, were the model bench at ff_cold (6.9 minutes), the jitter bench at ff_cold (4.9 minutes, where the operating point of each stage needs true gmin stepping) and the nominal tune bench at ss_cold and at tt (4.9 and 4.4 minutes). The 50 tune samples took 40 core-minutes, under a minute each, and every bench does the same work whether its settings pass or fail.
 
 The energy is over the 8 pJ budget
 ----------------------------------

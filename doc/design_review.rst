@@ -185,7 +185,7 @@ The plan was reviewed before design work started, against the specification alon
    * - E5
      - CI took 94 minutes on 8 cores, mostly the model bench stepping VCTRL past runts at ss.
      - medium
-     - Every bench does a fixed amount of work (F4). That alone left a clean-clone run past 46 minutes, because every finger of the extracted core was a device of its own, so signoff now simulates the extracted core with its parallel identical fingers merged, the header writes its switch fingers as one instance each, the time-point grid is 7.5 ps and every run uses the KLU solver. A clean-clone run then took 25.6 minutes on 8 cores.
+     - Every bench does a fixed amount of work (F4). That alone left a clean-clone run past 46 minutes, because every finger of the extracted core was a device of its own, so signoff now simulates the extracted core with its parallel identical fingers merged, the header writes its switch fingers as one instance each, the time-point grid is 7.5 ps and every run uses the KLU solver. A clean-clone run then took 24.2 minutes on 8 cores.
      - CI time in the design notes, with the longest benches named.
    * - E6
      - At the recorded 235 ps setting at ss_cold every P pulse carried a leading lobe at 10.0% of its peak, so its polarity and duration flipped from edge to edge.

@@ -28,7 +28,7 @@ The drawn core (receiver, delay cells, impulse former, modulator and both driver
 
 ## Results
 
-The table gives the typical corner (tt, 1.80 V, 27 C) and the worst of the five corners of the limits file. Every figure comes from one clean-clone run of `.ci/run` on 8 cores (25.6 minutes), that is `signoff run signoff/lorimp.toml` and, for the window difference of the core alone, `signoff run signoff/tx_core.toml`, on the circuit described here. Transistor rows run on the extracted core (C only, from the drawn layout, with its parallel fingers merged by `make netlist`) with the header and the shaper as schematics, and the model rows on the model of the next section. The mismatch rows run ten fixed-seed samples a corner at the VCTRL settings of `lorimp/band_settings.toml`, and the model runs at the same settings. `doc/datasheet.rst` has the same table with the conditions of each row.
+The table gives the typical corner (tt, 1.80 V, 27 C) and the worst of the five corners of the limits file. Every figure comes from one clean-clone run of `.ci/run` on 8 cores (24.2 minutes), that is `signoff run signoff/lorimp.toml` and, for the window difference of the core alone, `signoff run signoff/tx_core.toml`, on the circuit described here. Transistor rows run on the extracted core (C only, from the drawn layout, with its parallel fingers merged by `make netlist`) with the header and the shaper as schematics, and the model rows on the model of the next section. The mismatch rows run ten fixed-seed samples a corner at the VCTRL settings of `lorimp/band_settings.toml`, and the model runs at the same settings. `doc/datasheet.rst` has the same table with the conditions of each row.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
