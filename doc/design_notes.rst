@@ -233,7 +233,7 @@ Every finger as a device took CI past 30 minutes
 
 Magic extracts each finger of a wide transistor as a device of its own, so the extracted core held 357 transistors, and every transient of the whole transmitter spent most of its time evaluating them. In a clean-clone run of ``.ci/run`` on 8 cores the nominal tune bench took 17 to 19 minutes a corner, each mismatch sample 2 to 5 minutes (175 s on average over 46 samples) and the bpsk bench about 14 minutes a corner. The run had spent 46 minutes and was still in the model bench when it was stopped, so it has no report.
 
-Two causes held the time. Fingers that share all four nets, the model, W, L and the diffusion of each side are one device several times over, and the header's schematic wrote its three switches and two capacitor arrays as 103 separate instances of 20 um fingers and 30 um squares. ``make netlist`` now writes Magic's netlist again with each such set as one instance with ``m = k``, which multiplies its current and charge, and ``mult = k``, which the kit's models use to scale the threshold mismatch as 1/sqrt(l*w*mult), as the kit's own schematic symbols do (``lorimp/merge.py``, 357 fingers as 204 devices). signoff simulates that netlist in every row (``extracted`` in ``signoff/lorimp.toml``), after matching it to the schematic, and DRC and LVS of the drawn core still run on the layout in ``signoff/tx_core.toml``. The header now writes each switch and array as one instance with ``m`` and ``mult`` in the same way, which left its design bench's figures the same to six digits (``python3 -m lorimp.run_deck benches/design/power_header.sp --corner tt``). Every ngspice run also uses the KLU solver. For a nominal run the merged netlist is the same circuit: the tune bench at tt took 5.0 minutes against 19.2 and gave the same figures within 0.12 ps of skew and 0.06 mV (``signoff sim signoff/lorimp.toml tune --corner tt --samples 0``), and the energy bench gave 8.7423 pJ in both (``signoff sim signoff/lorimp.toml energy --corner tt``), each run on the extracted core. On one tune setting KLU and the default Sparse solver agreed within 0.007 ps (a deck edited from the tune bench's, not kept). The second cause was the time-point grid. The PWL breakpoints every 5 ps that resolve each pulse make ngspice cut its step to a tenth after each one, so a measured window held about 0.9 ps per point, four times the grid. With breakpoints every 7.5 ps the saved points of one tune setting at tt (VCTRL = 0.75 V) lie at most 4.2 ps apart, under the 5 ps that ``lorimp/measure.py`` accepts, with 31% fewer points in the windows. Its figures moved by at most 0.03 ps in duration and zero crossing and 0.17 mV in amplitude against the 5 ps grid, and halving the grid to 2.5 ps moved them by 0.04 ps and 0.29 mV (decks edited from the tune bench's on the merged core, not kept).
+Two causes held the time. Fingers that share all four nets, the model, W, L and the diffusion of each side are one device several times over, and the header's schematic wrote its three switches and two capacitor arrays as 103 separate instances of 20 um fingers and 30 um squares. ``make netlist`` now writes Magic's netlist again with each such set as one instance with ``m = k``, which multiplies its current and charge, and ``mult = k``, which the kit's models use to scale the threshold mismatch as 1/sqrt(l*w*mult), as the kit's own schematic symbols do (``lorimp/merge.py``, 357 fingers as 204 devices). signoff simulates that netlist in every row (``extracted`` in ``signoff/lorimp.toml``), after matching it to the schematic, and DRC and LVS of the drawn core still run on the layout in ``signoff/tx_core.toml``. The header now writes each switch and array as one instance with ``m`` and ``mult`` in the same way, which left its design bench's figures the same to six digits (``python3 -m lorimp.run_deck benches/design/power_header.sp --corner tt``). Every ngspice run also uses the KLU solver. signoff writes that option on the corner header's seed line, which the model bench's mismatch samples rewrite, and the first run with it failed at every corner because the bench's pattern for that line allowed nothing after the seed; the pattern now keeps the rest of the line (``tests/test_benches.py``). For a nominal run the merged netlist is the same circuit: the tune bench at tt took 5.0 minutes against 19.2 and gave the same figures within 0.12 ps of skew and 0.06 mV (``signoff sim signoff/lorimp.toml tune --corner tt --samples 0``), and the energy bench gave 8.7423 pJ in both (``signoff sim signoff/lorimp.toml energy --corner tt``), each run on the extracted core. On one tune setting KLU and the default Sparse solver agreed within 0.007 ps (a deck edited from the tune bench's, not kept). The second cause was the time-point grid. The PWL breakpoints every 5 ps that resolve each pulse make ngspice cut its step to a tenth after each one, so a measured window held about 0.9 ps per point, four times the grid. With breakpoints every 7.5 ps the saved points of one tune setting at tt (VCTRL = 0.75 V) lie at most 4.2 ps apart, under the 5 ps that ``lorimp/measure.py`` accepts, with 31% fewer points in the windows. Its figures moved by at most 0.03 ps in duration and zero crossing and 0.17 mV in amplitude against the 5 ps grid, and halving the grid to 2.5 ps moved them by 0.04 ps and 0.29 mV (decks edited from the tune bench's on the merged core, not kept).
 
 A mismatch sample draws one threshold offset for each merged set, with the spread of the set's mean, in place of one for each finger. That is the same distribution to first order, but each sample is a new draw, so the mismatch figures of this circuit moved from the run before the merge.
 
