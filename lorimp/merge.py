@@ -1,7 +1,7 @@
 """The extracted core with its parallel fingers written as one device each.
 
 Magic extracts every finger of a wide transistor as a device of its own, so the drawn
-core has about 455 transistors where the schematic has about 120, and each transient
+core has 357 transistors where the schematic has about 120, and each transient
 spends most of its time evaluating them. Fingers that share all four nets, the model,
 W, L and the diffusion of each side are one device k times over. They are written as
 one instance with m = k, which multiplies its current and charge, and mult = k, which
@@ -70,15 +70,10 @@ def merge(text):
     """The netlist text with parallel identical fingers merged, and the device counts."""
     lines = joined(text)
     groups = {}
-    order = []
     for index, line in enumerate(lines):
         part = device(line)
-        if part is None:
-            continue
-        group = groups.setdefault(key(part), [])
-        if not group:
-            order.append(index)
-        group.append((index, part))
+        if part is not None:
+            groups.setdefault(key(part), []).append((index, part))
     written = {}
     for members in groups.values():
         index, first = members[0]
