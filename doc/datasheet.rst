@@ -12,7 +12,7 @@ On each rising CLK edge the core forms two edges, an early one (X) and a late on
 
 VCTRL also loads the last edges of each driver through switched capacitors, so the driver's edges slow as the pulse widens. Every VCTRL setting from 0 to VDD gives a pulse of the right polarity at every corner, and the shortest ones come at VCTRL = 0.
 
-When EN rises, small soft-start switches fill the empty rails over a few nanoseconds, and the main header switches follow at a rate set by a poly resistor, so no rail rises faster than 1 V/ns at any corner. Each driver holds its own branch at rest through a gate on its own rail, so no lobe goes out while the rails fill or after EN falls.
+When EN rises, small soft-start switches fill the empty rails over a few nanoseconds, and the main header switches follow at a rate set by a poly resistor, so no rail rises faster than 1 V/ns at any corner. Each driver holds its own branch at rest through a gate on its own rail, so no lobe goes out after EN falls, or while the rails fill if EN rises while CLK is low. If EN rises while CLK is high, one lobe can go out a few nanoseconds after EN, before the first pulse.
 
 Ports
 -----
@@ -56,6 +56,8 @@ Timing
      - at least 20 ns
    * - DATA or EN changes away from either CLK edge
      - at least 5 ns
+   * - EN rises while CLK is low, for a wake with no lobe on OUT
+     - in the low half of CLK
    * - CLK edges (10 to 90%), through 50 ohm
      - 200 ps or faster
    * - Zero crossing of the monocycle after the rising CLK edge (extracted core, band pulses)
@@ -74,6 +76,8 @@ Operating conditions
      - Range
    * - Supply VDD
      - 1.62 to 1.98 V
+   * - VDD and VSS
+     - held at the IP's pins against the ground of the OUT load. Inductance in series with both VDD and VSS moves the two polarities apart and can take their peak-to-peak difference past 10%
    * - Temperature
      - -40 to 85 C
    * - VCTRL source

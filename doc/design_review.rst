@@ -222,3 +222,8 @@ The plan was reviewed before design work started, against the specification alon
      - low
      - Separate instances or a single binned width (E4).
      - ``make kit-library``.
+   * - G1
+     - EN rising while CLK is high sends a lobe to OUT, and series inductance on VDD and VSS can take the polarity match past 10%. No document stated either condition.
+     - low
+     - Both conditions stated.
+     - Datasheet timing and operating conditions.

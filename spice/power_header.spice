@@ -3,7 +3,8 @@
 
 * Enable inverters
 * The soft-start switches turn on at once and ramp the empty rails over a few
-* nanoseconds, so every driver node follows its own rail and its clamp holds.
+* nanoseconds, so with CLK low every driver node follows its own rail and its
+* clamp holds.
 * A rail that jumps in under a nanosecond outruns the clamps, and the output
 * gates fire a lobe of about a third of the pulse before the first edge.
 XENNF SOFT EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -28,11 +28,11 @@ The drawn core (receiver, delay cells, impulse former, modulator and both driver
 
 ## Results
 
-The table gives the typical corner (tt, 1.80 V, 27 C) and the worst of the five corners of the limits file. Every figure comes from one clean-clone run of `.ci/run` on 8 cores (24.2 minutes), that is `signoff run signoff/lorimp.toml` and, for the window difference of the core alone, `signoff run signoff/tx_core.toml`, on the circuit described here. Transistor rows run on the extracted core (C only, from the drawn layout, with its parallel fingers merged by `make netlist`) with the header and the shaper as schematics, and the model rows on the model of the next section. The mismatch rows run ten fixed-seed samples a corner at the VCTRL settings of `lorimp/band_settings.toml`, and the model runs at the same settings. `doc/datasheet.rst` has the same table with the conditions of each row.
+The table gives the typical corner (tt, 1.80 V, 27 C) and the worst of the five corners of the limits file. Every figure comes from one clean-clone run of `.ci/run` on 8 cores (24.2 minutes), that is `signoff run signoff/lorimp.toml` and, for the window difference of the core alone, `signoff run signoff/tx_core.toml`, on the circuit described here. Transistor rows run on the extracted core (C only, from the drawn layout, with its parallel fingers merged by `make netlist`) with the header and the shaper as schematics, and the model rows on the model of the next section. Every bench holds VDD and VSS at the IP's pins against the ground of the OUT load; inductance in series with both VDD and VSS moves the two polarities apart and can take their peak-to-peak difference past 10%. The mismatch rows run ten fixed-seed samples a corner at the VCTRL settings of `lorimp/band_settings.toml`, and the model runs at the same settings. `doc/datasheet.rst` has the same table with the conditions of each row.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Bit errors in the BPSK pattern: a wake from empty rails, DATA changed in both clock halves, 1 us of clock after EN falls | 0 | 0 | 0 at every corner | met |
+| Bit errors in the BPSK pattern: a wake from empty rails with EN raised while CLK is low, DATA changed in both clock halves, 1 us of clock after EN falls | 0 | 0 | 0 at every corner | met |
 | Shortest duration that VCTRL reaches | at most 210 ps | 158.1 ps | 201.4 ps (ss_hot) | met |
 | Longest duration that VCTRL reaches | at least 260 ps | 397.7 ps | 308.0 ps (ff_cold) | met |
 | Peak-to-peak over the band | at least 100 mV | 295.2 mV | 217.6 mV (ss_hot) | met |
@@ -88,7 +88,7 @@ make test      # installs the Python packages, runs the unit tests, then signoff
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK | input | pulse clock, 10 MHz nominal, one pulse per rising edge |
-| EN | input | high turns the header on and opens the steering; change it at least 5 ns away from either CLK edge, and raise it at least 20 ns before the first pulse edge |
+| EN | input | high turns the header on and opens the steering; change it at least 5 ns away from either CLK edge, raise it at least 20 ns before the first pulse edge, and raise it while CLK is low for a wake with no lobe on OUT |
 | DATA | input | 1 gives a positive-first monocycle; change it at least 5 ns away from either CLK edge |
 | VCTRL | analog input | 0 to VDD, high impedance; higher is longer |
 | OUT | RF output | monocycle into 50 ohm, DC-grounded by the shunt inductor |
